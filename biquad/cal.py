@@ -1,0 +1,237 @@
+"""Whole-circuit calibration bench: a transient with the engine in the loop, then AC at the latched code."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import raw
+
+CLOCK_HZ = 32e6
+RAMP_S = 1e-6
+RELEASE_S = 3e-6
+STOP_S = 14e-6
+SETTLED_S = 1e-6
+OFFSET_MATCH_V = 10e-6
+COMMON_MODE_V = 0.05
+TARGET_HZ = 1e6
+RESET_CODE = 16
+
+OUTPUTS = ("outp", "outn", "xdut.y1p", "xdut.y1n")
+BITS = ("code4", "code3", "code2", "code1", "code0")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def cells(root, header, netlist):
+    return "\n".join([
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{root}/spice/replica.sp"',
+        f'.include "{root}/spice/biquad.sp"',
+    ])
+
+
+def surroundings(vdd, vref, ibias, ramp):
+    supply = f"pwl(0 0 {RAMP_S} {vdd})" if ramp else f"dc {vdd}"
+    reference = f"pwl(0 0 {RAMP_S} {vref})" if ramp else f"dc {vref}"
+    half = 0.5 / CLOCK_HZ
+    return "\n".join([
+        f"vsup vdd 0 {supply}",
+        f"vref vref 0 {reference}",
+        f"iib vdd ibias dc {ibias}",
+        f"vclk clk_src 0 pulse(0 {vdd} {half} 1n 1n {half - 1e-9} {2 * half})",
+        "rclk clk_src clk 50",
+        "vip inp_src 0 dc 0.6 ac 0.5",
+        "vin inn_src 0 dc 0.6 ac 0.5 180",
+        "rip inp_src inp 100",
+        "rin inn_src inn 100",
+        "clp outp 0 1p",
+        "cln outn 0 1p",
+        "rld outp outn 100k",
+        "xdut vdd 0 vref ibias clk inp inn outp outn vcm code4 code3 code2 code1 code0 cal_en int_rst cmp biquad",
+    ])
+
+
+def pass_one(root, vdd):
+    engine = (Path(root) / "benches/cal_engine_cosim.inc").read_text().replace("$ROOT/build/cal_engine.vvp", "./cal_engine.vvp")
+    high = " ".join(f"v({node})={vdd}" for node in OUTPUTS + ("xdut.y3p", "xdut.y3n"))
+    saved = ["v(vdd)", "v(vref)", "i(vsup)", "i(vref)", "v(clk)", "v(rst_n)", "v(cmp)", "v(done)", "v(err)", "v(int_rst)",
+             "v(cal_en)", "v(vcm)", *(f"v({bit})" for bit in BITS), *(f"v({node})" for node in OUTPUTS)]
+    return "\n".join([
+        engine,
+        f"vrst rst_src 0 pwl(0 0 {RELEASE_S} 0 {RELEASE_S + 1e-9} {vdd})",
+        "rrst rst_src rst_n 50",
+        f"xeng clk rst_n cmp code4 code3 code2 code1 code0 done err cal_en int_rst vdd cal_engine_cosim vdd={vdd}",
+        "* start with every op-amp output at the supply, so that a latched state would show",
+        f".ic {high}",
+        ".control",
+        "save " + " ".join(saved),
+        f"tran 0.1n {STOP_S}",
+        "write pass1.raw",
+        ".endc",
+    ])
+
+
+def pass_two(vdd, code):
+    levels = [f"v{bit} {bit} 0 dc {vdd if code >> (4 - index) & 1 else 0}" for index, bit in enumerate(BITS)]
+    gates = " ".join(f"v(xdut.xcore.xarr.g{4 - index})" for index in range(5))
+    reset = [f"alter v{bit} dc = {vdd if RESET_CODE >> (4 - index) & 1 else 0}" for index, bit in enumerate(BITS)]
+    return "\n".join([
+        *levels,
+        "vcal cal_en 0 dc 0",
+        "virst int_rst 0 dc 0",
+        "ccmp cmp 0 10f",
+        ".control",
+        "op",
+        f"print {gates}",
+        "let offset_op = v(outp) - v(outn)",
+        "print offset_op",
+        "ac dec 200 1k 10meg",
+        "write pass2_code.raw v(outp) v(outn) v(inp) v(inn)",
+        *reset,
+        "ac dec 200 1k 10meg",
+        "write pass2_reset.raw v(outp) v(outn) v(inp) v(inn)",
+        ".endc",
+    ])
+
+
+def run(folder, name, text):
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(f"* cal {name}\n{text}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    bad = [line for line in log.split("\n") if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted", line)]
+    if done.returncode or bad:
+        raise BenchError(f"ngspice {name}: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
+    return log
+
+
+def crossing(time, signal, level, rising=True, after=0.0):
+    """First time after `after` at which signal crosses level in the given direction, by linear interpolation."""
+    above = signal > level
+    edges = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    edges = edges[time[edges + 1] > after]
+    if len(edges) == 0:
+        return None
+    index = edges[0]
+    share = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def window_mean(time, signal, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise BenchError(f"fewer than three points between {start:g} s and {stop:g} s")
+    return np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def read_pass_one(path, vdd):
+    plot = raw.last(path, ["time", "v(done)"])
+    time = plot["time"]
+    half = vdd / 2
+    release = crossing(time, plot["v(rst_n)"], half)
+    done = crossing(time, plot["v(done)"], half)
+    if release is None:
+        raise BenchError("reset was never released")
+    result = {"err": int(plot["v(err)"][-1] > half)}
+    if done is None:
+        raise BenchError("done never rose")
+    result["latch_us"] = (done - release) * 1e6
+    result["code"] = sum(int(plot[f"v({bit})"][-1] > half) << (4 - index) for index, bit in enumerate(BITS))
+    start = crossing(time, plot["v(int_rst)"], half, rising=False, after=release)
+    trip = crossing(time, plot["v(cmp)"], half, after=start) if start is not None else None
+    if start is not None and trip is not None:
+        clock = plot["v(clk)"]
+        edges = np.nonzero((clock[:-1] <= half) & (clock[1:] > half))[0]
+        result["count"] = int(np.count_nonzero((time[edges] > start) & (time[edges] <= trip)))
+    else:
+        result["count"] = 0
+    stop = time[-1]
+    if stop - done < SETTLED_S + 0.5e-6:
+        raise BenchError(f"the run ends {stop - done:.3g} s after done, too soon to read power")
+    power = plot["v(vdd)"] * -plot["i(vsup)"] + plot["v(vref)"] * -plot["i(vref)"]
+    result["power_mw"] = window_mean(time, power, done + SETTLED_S, stop) * 1e3
+    tail = stop - 0.5e-6
+    result["offset_v"] = window_mean(time, plot["v(outp)"] - plot["v(outn)"], tail, stop)
+    vcm = window_mean(time, plot["v(vcm)"], tail, stop)
+    for plus, minus in (("outp", "outn"), ("xdut.y1p", "xdut.y1n")):
+        common = window_mean(time, (plot[f"v({plus})"] + plot[f"v({minus})"]) / 2, tail, stop)
+        if abs(common - vcm) > COMMON_MODE_V:
+            raise BenchError(f"output common mode of {plus}/{minus} settled at {common:.3f} V against vcm {vcm:.3f} V")
+    return result
+
+
+def corner_hz(path):
+    """-3 dB frequency of the differential response, against its gain at the lowest frequency."""
+    plot = raw.last(path, ["frequency", "v(outp)", "v(outn)"])
+    frequency = np.real(plot["frequency"])
+    gain = 20 * np.log10(np.abs((plot["v(outp)"] - plot["v(outn)"]) / (plot["v(inp)"] - plot["v(inn)"])))
+    level = gain[0] - 10 * np.log10(2)
+    below = np.nonzero(gain < level)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise BenchError(f"{path}: no -3 dB point in the sweep")
+    index = below[0] - 1
+    share = (gain[index] - level) / (gain[index] - gain[index + 1])
+    return float(np.exp(np.log(frequency[index]) + share * np.log(frequency[index + 1] / frequency[index])))
+
+
+def read_pass_two(log, folder, vdd, code):
+    gates = {}
+    for bit in range(5):
+        match = re.search(rf"(?im)^v\(xdut\.xcore\.xarr\.g{bit}\)\s*=\s*(\S+)", log)
+        if not match:
+            raise BenchError(f"pass 2 printed no level for bank gate {bit}")
+        gates[bit] = float(match[1]) > vdd / 2
+    seen = sum(int(level) << bit for bit, level in gates.items())
+    if seen != code:
+        raise BenchError(f"bank gates in pass 2 hold code {seen}, the engine latched {code}")
+    match = re.search(r"(?im)^offset_op\s*=\s*(\S+)", log)
+    if not match:
+        raise BenchError("pass 2 printed no output offset")
+    return float(match[1]), corner_hz(Path(folder) / "pass2_code.raw"), corner_hz(Path(folder) / "pass2_reset.raw")
+
+
+def main():
+    try:
+        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        vdd, vref, ibias = (float(os.environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_IBIAS"))
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set; run the bench through signoff") from None
+    root = Path.cwd()
+    vvp = root / "build/cal_engine.vvp"
+    if not vvp.is_file():
+        raise BenchError(f"{vvp} is missing; run make first")
+    link = Path(folder) / "cal_engine.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(vvp)
+
+    base = cells(root, header, netlist)
+    run(folder, "pass1", "\n".join([base, surroundings(vdd, vref, ibias, ramp=True), pass_one(root, vdd)]))
+    first = read_pass_one(Path(folder) / "pass1.raw", vdd)
+    for name in ("latch_us", "count", "code", "err", "power_mw"):
+        print(f"{name} = {first[name]:.6g}")
+
+    log = run(folder, "pass2", "\n".join([base, surroundings(vdd, vref, ibias, ramp=False), pass_two(vdd, first["code"])]))
+    offset, calibrated, untrimmed = read_pass_two(log, folder, vdd, first["code"])
+    if abs(offset - first["offset_v"]) > OFFSET_MATCH_V:
+        raise BenchError(f"output offset {offset * 1e6:.2f} uV in pass 2, {first['offset_v'] * 1e6:.2f} uV in pass 1: "
+                         "the passes did not see one circuit")
+    print(f"offset_uv = {offset * 1e6:.3f}")
+    print(f"corner_hz = {calibrated:.6g}")
+    print(f"corner_err_pct = {100 * (calibrated - TARGET_HZ) / TARGET_HZ:.4f}")
+    print(f"untrimmed_err_pct = {100 * (untrimmed - TARGET_HZ) / TARGET_HZ:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, raw.RawError, OSError) as error:
+        print(f"cal: {error}", file=sys.stderr)
+        sys.exit(1)
