@@ -7,11 +7,11 @@ all: build
 
 build: build/cal_engine.vvp
 
-build/cal_engine.vvp: rtl/cal_engine.sv
+build/cal_engine.vvp: rtl/cal_pkg.sv rtl/cal_engine.sv
 	mkdir -p build
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -o $@ $^
 
-build/cal_engine_tb.vvp: rtl/cal_engine.sv tb/cal_engine_tb.sv
+build/cal_engine_tb.vvp: rtl/cal_pkg.sv rtl/cal_engine.sv tb/cal_engine_tb.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ $^
 

@@ -12,8 +12,9 @@ from . import raw
 
 CLOCK_HZ = 32e6
 RAMP_S = 1e-6
-RELEASE_S = 3e-6
-STOP_S = 14e-6
+RELEASE_S = 2e-6
+STOP_S = 11e-6
+STARTUP_S = 1.5e-6
 SETTLED_S = 1e-6
 OFFSET_MATCH_V = 10e-6
 COMMON_MODE_V = 0.05
@@ -21,6 +22,7 @@ TARGET_HZ = 1e6
 RESET_CODE = 16
 
 OUTPUTS = ("outp", "outn", "xdut.y1p", "xdut.y1n")
+REPLICA = ("xdut.y3p", "xdut.y3n")
 BITS = ("code4", "code3", "code2", "code1", "code0")
 
 
@@ -60,20 +62,37 @@ def surroundings(vdd, vref, ibias, ramp):
 
 def pass_one(root, vdd):
     engine = (Path(root) / "benches/cal_engine_cosim.inc").read_text().replace("$ROOT/build/cal_engine.vvp", "./cal_engine.vvp")
-    high = " ".join(f"v({node})={vdd}" for node in OUTPUTS + ("xdut.y3p", "xdut.y3n"))
     saved = ["v(vdd)", "v(vref)", "i(vsup)", "i(vref)", "v(clk)", "v(rst_n)", "v(cmp)", "v(done)", "v(err)", "v(int_rst)",
-             "v(cal_en)", "v(vcm)", *(f"v({bit})" for bit in BITS), *(f"v({node})" for node in OUTPUTS)]
+             "v(cal_en)", "v(vcm)", "v(xdut.xcore.cmpa)", "v(xdut.xcore.cmpb)", *(f"v({bit})" for bit in BITS),
+             *(f"v({node})" for node in OUTPUTS)]
     return "\n".join([
         engine,
         f"vrst rst_src 0 pwl(0 0 {RELEASE_S} 0 {RELEASE_S + 1e-9} {vdd})",
         "rrst rst_src rst_n 50",
         f"xeng clk rst_n cmp code4 code3 code2 code1 code0 done err cal_en int_rst vdd cal_engine_cosim vdd={vdd}",
-        "* start with every op-amp output at the supply, so that a latched state would show",
-        f".ic {high}",
         ".control",
         "save " + " ".join(saved),
         f"tran 0.1n {STOP_S}",
         "write pass1.raw",
+        ".endc",
+    ])
+
+
+def pass_zero(vdd):
+    """Every op-amp output starts at the supply, with the replica running in reset, so that a latched state would show."""
+    high = " ".join(f"v({node})={vdd}" for node in OUTPUTS + REPLICA)
+    levels = [f"v{bit} {bit} 0 dc {vdd if RESET_CODE >> (4 - index) & 1 else 0}" for index, bit in enumerate(BITS)]
+    saved = " ".join(f"v({node})" for node in OUTPUTS + REPLICA + ("vcm",))
+    return "\n".join([
+        *levels,
+        f"vcal cal_en 0 dc {vdd}",
+        f"virst int_rst 0 dc {vdd}",
+        "ccmp cmp 0 10f",
+        f".ic {high}",
+        ".control",
+        f"save {saved}",
+        f"tran 0.1n {STARTUP_S}",
+        "write pass0.raw",
         ".endc",
     ])
 
@@ -146,13 +165,19 @@ def read_pass_one(path, vdd):
     result["latch_us"] = (done - release) * 1e6
     result["code"] = sum(int(plot[f"v({bit})"][-1] > half) << (4 - index) for index, bit in enumerate(BITS))
     start = crossing(time, plot["v(int_rst)"], half, rising=False, after=release)
-    trip = crossing(time, plot["v(cmp)"], half, after=start) if start is not None else None
-    if start is not None and trip is not None:
-        clock = plot["v(clk)"]
-        edges = np.nonzero((clock[:-1] <= half) & (clock[1:] > half))[0]
-        result["count"] = int(np.count_nonzero((time[edges] > start) & (time[edges] <= trip)))
-    else:
-        result["count"] = 0
+    if start is None:
+        raise BenchError("the replica reset never opened")
+    clock = plot["v(clk)"]
+    edges = time[np.nonzero((clock[:-1] <= half) & (clock[1:] > half))[0]]
+    before = edges[edges <= start]
+    if len(before) == 0:
+        raise BenchError("no clock edge before the replica reset opened")
+    result["start_cycles"] = (start - before[-1]) * CLOCK_HZ
+    balance = crossing(time, plot["v(xdut.xcore.cmpa)"] - plot["v(xdut.xcore.cmpb)"], 0.0, after=start)
+    result["trip_cycles"] = (balance - start) * CLOCK_HZ if balance is not None else 0.0
+    trip = crossing(time, plot["v(cmp)"], half, after=start)
+    # the engine's count also takes the edge that samples cmp and the edge that sees it synchronised
+    result["count"] = int(np.count_nonzero((edges > start) & (edges <= trip))) + 2 if trip is not None else 0
     stop = time[-1]
     if stop - done < SETTLED_S + 0.5e-6:
         raise BenchError(f"the run ends {stop - done:.3g} s after done, too soon to read power")
@@ -166,6 +191,24 @@ def read_pass_one(path, vdd):
         if abs(common - vcm) > COMMON_MODE_V:
             raise BenchError(f"output common mode of {plus}/{minus} settled at {common:.3f} V against vcm {vcm:.3f} V")
     return result
+
+
+def read_pass_zero(path):
+    """Largest distance of an op-amp output common mode from vcm at the end of the stuck-state start."""
+    plot = raw.last(path, ["time", "v(vcm)"])
+    time = plot["time"]
+    stop = time[-1]
+    tail = stop - 0.2e-6
+    vcm = window_mean(time, plot["v(vcm)"], tail, stop)
+    worst = 0.0
+    nodes = OUTPUTS + REPLICA
+    for plus, minus in zip(nodes[::2], nodes[1::2]):
+        common = window_mean(time, (plot[f"v({plus})"] + plot[f"v({minus})"]) / 2, tail, stop)
+        if abs(common - vcm) > COMMON_MODE_V:
+            raise BenchError(f"started at the supply, the output common mode of {plus}/{minus} settled at {common:.3f} V "
+                             f"against vcm {vcm:.3f} V")
+        worst = max(worst, abs(common - vcm))
+    return worst
 
 
 def corner_hz(path):
@@ -213,9 +256,11 @@ def main():
     link.symlink_to(vvp)
 
     base = cells(root, header, netlist)
+    run(folder, "pass0", "\n".join([base, surroundings(vdd, vref, ibias, ramp=False), pass_zero(vdd)]))
+    startup = read_pass_zero(Path(folder) / "pass0.raw")
     run(folder, "pass1", "\n".join([base, surroundings(vdd, vref, ibias, ramp=True), pass_one(root, vdd)]))
     first = read_pass_one(Path(folder) / "pass1.raw", vdd)
-    for name in ("latch_us", "count", "code", "err", "power_mw"):
+    for name in ("latch_us", "count", "trip_cycles", "start_cycles", "code", "err", "power_mw"):
         print(f"{name} = {first[name]:.6g}")
 
     log = run(folder, "pass2", "\n".join([base, surroundings(vdd, vref, ibias, ramp=False), pass_two(vdd, first["code"])]))
@@ -224,6 +269,7 @@ def main():
         raise BenchError(f"output offset {offset * 1e6:.2f} uV in pass 2, {first['offset_v'] * 1e6:.2f} uV in pass 1: "
                          "the passes did not see one circuit")
     print(f"offset_uv = {offset * 1e6:.3f}")
+    print(f"startup_cm_mv = {startup * 1e3:.2f}")
     print(f"corner_hz = {calibrated:.6g}")
     print(f"corner_err_pct = {100 * (calibrated - TARGET_HZ) / TARGET_HZ:.4f}")
     print(f"untrimmed_err_pct = {100 * (untrimmed - TARGET_HZ) / TARGET_HZ:.4f}")

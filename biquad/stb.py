@@ -21,14 +21,16 @@ def tian(v1, i1, v2, i2):
 
 
 def phase_margin(frequency, loop):
-    """Smallest phase margin in degrees over every unity crossing of |T|, which must exist."""
+    """Smallest phase margin in degrees over every unity crossing of |T|, which must exist.
+
+    The margin is the angle between T and -1 at the crossing. The sign of T at low frequency is not used, because
+    breaking the first integrator's output also opens the filter's own resonator path through R_Q, and T there
+    starts near -180 degrees although the closed loop is stable.
+    """
     frequency = np.real(np.asarray(frequency))
     loop = np.asarray(loop)
     magnitude = np.abs(loop)
     phase = np.degrees(np.unwrap(np.angle(loop)))
-    phase -= 360 * np.round(phase[0] / 360)
-    if abs(phase[0]) > 90:
-        raise ValueError(f"the loop is not negative feedback at {frequency[0]:g} Hz (phase {phase[0]:.1f} deg)")
     crossings = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
     if len(crossings) == 0:
         raise ValueError("|T| never crosses unity going down")
@@ -36,7 +38,8 @@ def phase_margin(frequency, loop):
     for index in crossings:
         y0, y1 = np.log(magnitude[index]), np.log(magnitude[index + 1])
         weight = y0 / (y0 - y1)
-        margins.append(180 + phase[index] + weight * (phase[index + 1] - phase[index]))
+        angle = phase[index] + weight * (phase[index + 1] - phase[index])
+        margins.append(180 - abs((angle + 180) % 360 - 180))
     return min(margins)
 
 

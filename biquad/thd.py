@@ -21,8 +21,14 @@ def thd_dbc(samples, cycles, harmonics=9):
     return 10 * np.log10(power / fundamental ** 2)
 
 
-def from_raw(path, frequency, start, cycles, plus="v(outp)", minus="v(outn)"):
-    """THD of plus - minus over `cycles` periods from `start`, from a raw file written on a uniform time grid."""
+def tone_vpp(samples, cycles):
+    """Peak-to-peak amplitude of the fundamental."""
+    samples = np.asarray(samples, dtype=float)
+    return 4 * np.abs(np.fft.rfft(samples - samples.mean())[cycles]) / len(samples)
+
+
+def record(path, frequency, start, cycles, plus="v(outp)", minus="v(outn)"):
+    """plus - minus over `cycles` periods from `start`, from a raw file written on a uniform time grid."""
     plot = raw.last(path, ["time", plus, minus])
     time = plot["time"]
     step = np.diff(time)
@@ -32,13 +38,18 @@ def from_raw(path, frequency, start, cycles, plus="v(outp)", minus="v(outn)"):
     count = int(round(cycles / frequency / step.mean()))
     if first < 0 or first + count > len(time):
         raise raw.RawError(f"{path}: the run ends before {cycles} periods from {start:g} s")
-    signal = (plot[plus] - plot[minus])[first:first + count]
-    return thd_dbc(signal, cycles)
+    return (plot[plus] - plot[minus])[first:first + count]
+
+
+def from_raw(path, frequency, start, cycles, plus="v(outp)", minus="v(outn)"):
+    return thd_dbc(record(path, frequency, start, cycles, plus, minus), cycles)
 
 
 def main(argv):
     path, frequency, start, cycles = argv[0], float(argv[1]), float(argv[2]), int(argv[3])
-    print(f"thd_dbc = {from_raw(path, frequency, start, cycles):.3f}")
+    signal = record(path, frequency, start, cycles)
+    print(f"tone_vpp = {tone_vpp(signal, cycles):.4f}")
+    print(f"thd_dbc = {thd_dbc(signal, cycles):.3f}")
 
 
 if __name__ == "__main__":

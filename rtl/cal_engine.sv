@@ -1,12 +1,12 @@
 `timescale 1ns / 1ps
 
 module cal_engine #(
-    parameter int N0_16 = 40,
-    parameter int KNOM_16 = 1960,
-    parameter int C_MID_16 = 821,
-    parameter int N_LO = 63,
-    parameter int N_HI = 250,
-    parameter int SETTLE_CYCLES = 16
+    parameter int N0_16 = cal_pkg::N0_16,
+    parameter int KNOM_16 = cal_pkg::KNOM_16,
+    parameter int C_MID_16 = cal_pkg::C_MID_16,
+    parameter int N_LO = cal_pkg::N_LO,
+    parameter int N_HI = cal_pkg::N_HI,
+    parameter int SETTLE_CYCLES = cal_pkg::SETTLE_CYCLES
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -3,12 +3,16 @@
 module cal_engine_tb;
 
   localparam real PERIOD = 31.25;
-  localparam int N0_16 = 40;
-  localparam int KNOM_16 = 1960;
-  localparam int C_MID_16 = 821;
-  localparam int N_LO = 63;
-  localparam int N_HI = 250;
-  localparam int SETTLE_CYCLES = 16;
+  localparam int N0_16 = cal_pkg::N0_16;
+  localparam int KNOM_16 = cal_pkg::KNOM_16;
+  localparam int C_MID_16 = cal_pkg::C_MID_16;
+  localparam int N_LO = cal_pkg::N_LO;
+  localparam int N_HI = cal_pkg::N_HI;
+  localparam int SETTLE_CYCLES = cal_pkg::SETTLE_CYCLES;
+
+  // counts nearest e = -20 % and +20 %, where N - N0 is K / 0.8 and K / 1.2
+  localparam int COUNT_SLOW = (N0_16 + KNOM_16 * 5 / 4 + 8) / 16;
+  localparam int COUNT_FAST = (N0_16 + KNOM_16 * 5 / 6 + 8) / 16;
   localparam int TIMEOUT = 255;
   localparam int HOLD_CYCLES = 20;
 
@@ -217,6 +221,15 @@ module cal_engine_tb;
     report(name);
   endtask
 
+  // the same code in real arithmetic, for the reference's own check
+  function automatic int real_code(input int count);
+    real units;
+    int rounded;
+    units = C_MID_16 / 16.0 * KNOM_16 / (16.0 * count - N0_16);
+    rounded = $rtoi(units + 0.5);
+    return rounded < 36 ? 0 : rounded > 67 ? 31 : rounded - 36;
+  endfunction
+
   // reference self-check against the worked cases
   task automatic check_reference(input string name, input int count, input int exp_code);
     case_ok = ref_code(count) == exp_code;
@@ -236,9 +249,8 @@ module cal_engine_tb;
     run_reset_test("reset test");
 
     // reference against the worked cases (e = -20 % and +20 %)
-    check_reference("reference e = -20 % (N 155)", 155, 5);
-    check_reference("reference e = -20 % (N 156)", 156, 5);
-    check_reference("reference e = +20 % (N 104)", 104, 26);
+    check_reference($sformatf("reference e = -20 %% (N %0d)", COUNT_SLOW), COUNT_SLOW, real_code(COUNT_SLOW));
+    check_reference($sformatf("reference e = +20 %% (N %0d)", COUNT_FAST), COUNT_FAST, real_code(COUNT_FAST));
     check_reference("reference clamp at N_LO", N_LO, 31);
     check_reference("reference clamp at N_HI", N_HI, 0);
 
@@ -265,9 +277,8 @@ module cal_engine_tb;
     run_count($sformatf("unclamped code 1 (N %0d)", count_slow - 1), count_slow - 1, 0.5);
 
     // worked cases
-    run_count("e = -20 % (N 155)", 155, 0.5);
-    run_count("e = -20 % (N 156)", 156, 0.5);
-    run_count("e = +20 % (N 104)", 104, 0.5);
+    run_count($sformatf("e = -20 %% (N %0d)", COUNT_SLOW), COUNT_SLOW, 0.5);
+    run_count($sformatf("e = +20 %% (N %0d)", COUNT_FAST), COUNT_FAST, 0.5);
 
     // error paths
     run_settle_fault("cmp high from reset", 0);

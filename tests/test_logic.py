@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 def test_engine_bench_passes(tmp_path):
     image = tmp_path / "tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(ROOT / "rtl/cal_engine.sv"), str(ROOT / "tb/cal_engine_tb.sv")],
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(ROOT / "rtl/cal_pkg.sv"), str(ROOT / "rtl/cal_engine.sv"), str(ROOT / "tb/cal_engine_tb.sv")],
                    check=True, capture_output=True, text=True)
     done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
     summary = re.search(r"(?m)^(\d+) passed, (\d+) failed$", done.stdout)

@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import pytest
 
 from biquad import model
@@ -31,22 +34,33 @@ def test_mid_code_corner():
     assert model.corner_hz(C_MID) == pytest.approx(1.0e6, rel=0.005)
 
 
-def test_engine_nominal_count_gives_mid_code():
+PLAN = dict(n0_16=40, knom_16=1960, c_mid_16=821, n_lo=63, n_hi=250)
+
+
+def test_engine_defaults_follow_the_package():
+    text = (Path(__file__).resolve().parents[1] / "rtl/cal_pkg.sv").read_text()
+    constants = {name: int(value) for name, value in re.findall(r"localparam int (\w+) = (\d+);", text)}
     engine = model.Engine()
-    assert engine.error_16(125) == 0
-    assert engine.result(125) == (15, False)
+    assert (engine.n0_16, engine.knom_16, engine.c_mid_16, engine.n_lo, engine.n_hi) == (
+        constants["N0_16"], constants["KNOM_16"], constants["C_MID_16"], constants["N_LO"], constants["N_HI"])
 
 
-@pytest.mark.parametrize("count, code", [(155, 5), (156, 5), (104, 26), (63, 31), (250, 0), (180, 0), (105, 25)])
-def test_engine_codes(count, code):
-    assert model.Engine().result(count) == (code, False)
+def test_engine_nominal_count_gives_no_error():
+    engine = model.Engine()
+    nominal = (engine.knom_16 + engine.n0_16) // 16
+    assert engine.error_16(nominal) == 0
+
+
+@pytest.mark.parametrize("count, code", [(125, 15), (155, 5), (156, 5), (104, 26), (63, 31), (250, 0), (180, 0), (105, 25)])
+def test_engine_codes_at_the_plan_constants(count, code):
+    assert model.Engine(**PLAN).result(count) == (code, False)
 
 
 @pytest.mark.parametrize("count", [None, 1, 62, 251, 255])
 def test_engine_errors_keep_reset_code(count):
-    assert model.Engine().result(count) == (model.RESET_CODE, True)
+    assert model.Engine(**PLAN).result(count) == (model.RESET_CODE, True)
 
 
 def test_engine_follows_a_slow_replica():
     engine = model.Engine()
-    assert engine.result(140)[0] < engine.result(125)[0] < engine.result(110)[0]
+    assert engine.result(140)[0] < engine.result(128)[0] < engine.result(110)[0]

@@ -46,10 +46,15 @@ def test_no_crossing_fails():
         stb.phase_margin(frequency, 0.5 * np.ones_like(frequency))
 
 
-def test_positive_feedback_fails():
-    frequency = np.logspace(2, 10, 81)
-    with pytest.raises(ValueError):
-        stb.phase_margin(frequency, -two_pole(frequency, 1e3, 1e3, 1e7))
+def test_margin_is_the_angle_to_minus_one():
+    # a loop that starts near -180 degrees, as the first integrator's does, and crosses unity at -100 degrees
+    frequency = np.logspace(2, 9, 701)
+    level = np.interp(np.log10(frequency), [2, 9], [4.0, -1.0])
+    phase = np.interp(np.log10(frequency), [2, 5, 9], [-179.0, -90.0, -110.0])
+    loop = 10 ** level * np.exp(1j * np.radians(phase))
+    crossing = np.interp(0.0, level[::-1], np.log10(frequency)[::-1])
+    expected = 180 + np.interp(crossing, [5, 9], [-90.0, -110.0])
+    assert stb.phase_margin(frequency, loop) == pytest.approx(expected, abs=0.05)
 
 
 def test_tian_recovers_a_known_loop():

@@ -63,3 +63,8 @@ def test_uneven_grid_fails(tmp_path):
     write(tmp_path / "thd.raw", {"time": time, "v(outp)": signal, "v(outn)": 1.2 - signal})
     with pytest.raises(raw.RawError):
         thd.from_raw(tmp_path / "thd.raw", FREQUENCY, 10e-6, 2)
+
+
+def test_tone_amplitude():
+    _, signal = tone(-60.0)
+    assert thd.tone_vpp(signal, 2) == pytest.approx(0.8, rel=1e-6)
