@@ -45,6 +45,14 @@ Op-amp latched at the supply
    starts once with every op-amp output at vdd (pass 0) and fails unless each output common mode settles within
    50 mV of vcm.
 
+vcm dip after calibration
+   In the fixed-seed mismatch run, pass 2 of the cal bench found output offsets 10 to 120 uV away from pass 1's,
+   which fails the 10 uV check that both passes saw one circuit. At power-down the replica op-amp pulls its outputs
+   to vss, C_rep carries the step to its inputs, and R_rep then drew current from the drive ladder: vcm fell by
+   47 mV and took more than 10 us to return, so pass 1 ended on a moving common mode. A tighter reltol (1e-5)
+   gave the same offset, which ruled out the simulator's tolerance. Transmission gates on cal_en now cut the
+   replica's drive from vtp and vtn after calibration. Their on-resistance is part of R_rep and is calibrated out with it.
+
 Stuck-state start with a dead supply
    A first version of the cal bench held the op-amp outputs at vdd through .ic while the supply ramped from zero.
    The outputs then forward-biased the output junctions, and ngspice stopped with a time step too small at 1 ps.

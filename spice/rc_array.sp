@@ -34,8 +34,12 @@ xc2p y2p v2n vss vdd g4 g3 g2 g1 g0 gb4 gb3 gb2 gb1 gb0 cbank
 xc2n y2n v2p vss vdd g4 g3 g2 g1 g0 gb4 gb3 gb2 gb1 gb0 cbank
 
 * replica integrator
-xrrp vtp v3p vss r204      $ 480 kohm from each tap draws 0.6 ua and sets the ramp with c_rep
-xrrn vtn v3n vss r204
+* The drive is cut after calibration. Without it the powered-down replica pulls its inputs through r_rep and vcm
+* dips by about 50 mv for over 10 us.
+xsdp vtp vtpr en3 pd3 vdd vss tgate wn=4 wp=4     $ wide, so that its ron is a small and steady part of r_rep
+xsdn vtn vtnr en3 pd3 vdd vss tgate wn=4 wp=4
+xrrp vtpr v3p vss r204     $ 480 kohm from each tap draws 0.6 ua and sets the ramp with c_rep
+xrrn vtnr v3n vss r204
 xcrp v3p y3n c112          $ 8.7 pf per side puts the trip near 120 clock cycles at tt
 xcrn v3n y3p c112
 xswp v3p y3n rst rstb vdd vss tgate wn=1 wp=1   $ ron near 2 kohm, far below r_rep, small charge injection
@@ -61,6 +65,7 @@ xi0b gb0 g0 vdd vss inv
 xira int_rst rstb vdd vss inv
 xirb rstb rst vdd vss inv
 xipd cal_en pd3 vdd vss inv
+xipe pd3 en3 vdd vss inv
 
 * wire load estimate
 cw1 v1p vss 5f
