@@ -78,10 +78,14 @@ def pass_one(root, vdd):
     ])
 
 
+def bit_levels(vdd, code):
+    return [vdd if code >> (4 - index) & 1 else 0 for index in range(len(BITS))]
+
+
 def pass_zero(vdd):
     """Every op-amp output starts at the supply, with the replica running in reset, so that a latched state would show."""
     high = " ".join(f"v({node})={vdd}" for node in OUTPUTS + REPLICA)
-    levels = [f"v{bit} {bit} 0 dc {vdd if RESET_CODE >> (4 - index) & 1 else 0}" for index, bit in enumerate(BITS)]
+    levels = [f"v{bit} {bit} 0 dc {level}" for bit, level in zip(BITS, bit_levels(vdd, RESET_CODE))]
     saved = " ".join(f"v({node})" for node in OUTPUTS + REPLICA + ("vcm",))
     return "\n".join([
         *levels,
@@ -98,9 +102,9 @@ def pass_zero(vdd):
 
 
 def pass_two(vdd, code):
-    levels = [f"v{bit} {bit} 0 dc {vdd if code >> (4 - index) & 1 else 0}" for index, bit in enumerate(BITS)]
+    levels = [f"v{bit} {bit} 0 dc {level}" for bit, level in zip(BITS, bit_levels(vdd, code))]
     gates = " ".join(f"v(xdut.xcore.xarr.g{4 - index})" for index in range(5))
-    reset = [f"alter v{bit} dc = {vdd if RESET_CODE >> (4 - index) & 1 else 0}" for index, bit in enumerate(BITS)]
+    reset = [f"alter v{bit} dc = {level}" for bit, level in zip(BITS, bit_levels(vdd, RESET_CODE))]
     return "\n".join([
         *levels,
         "vcal cal_en 0 dc 0",
@@ -151,6 +155,19 @@ def window_mean(time, signal, start, stop):
     return np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
 
+def common_mode_error(plot, pairs, start, stop):
+    """Largest distance of a pair's common mode from vcm, averaged over start to stop."""
+    time = plot["time"]
+    vcm = window_mean(time, plot["v(vcm)"], start, stop)
+    worst = 0.0
+    for plus, minus in pairs:
+        common = window_mean(time, (plot[f"v({plus})"] + plot[f"v({minus})"]) / 2, start, stop)
+        if abs(common - vcm) > COMMON_MODE_V:
+            raise BenchError(f"the output common mode of {plus}/{minus} settled at {common:.3f} V against vcm {vcm:.3f} V")
+        worst = max(worst, abs(common - vcm))
+    return worst
+
+
 def read_pass_one(path, vdd):
     plot = raw.last(path, ["time", "v(done)"])
     time = plot["time"]
@@ -185,30 +202,16 @@ def read_pass_one(path, vdd):
     result["power_mw"] = window_mean(time, power, done + SETTLED_S, stop) * 1e3
     tail = stop - 0.5e-6
     result["offset_v"] = window_mean(time, plot["v(outp)"] - plot["v(outn)"], tail, stop)
-    vcm = window_mean(time, plot["v(vcm)"], tail, stop)
-    for plus, minus in (("outp", "outn"), ("xdut.y1p", "xdut.y1n")):
-        common = window_mean(time, (plot[f"v({plus})"] + plot[f"v({minus})"]) / 2, tail, stop)
-        if abs(common - vcm) > COMMON_MODE_V:
-            raise BenchError(f"output common mode of {plus}/{minus} settled at {common:.3f} V against vcm {vcm:.3f} V")
+    common_mode_error(plot, zip(OUTPUTS[::2], OUTPUTS[1::2]), tail, stop)
     return result
 
 
 def read_pass_zero(path):
     """Largest distance of an op-amp output common mode from vcm at the end of the stuck-state start."""
     plot = raw.last(path, ["time", "v(vcm)"])
-    time = plot["time"]
-    stop = time[-1]
-    tail = stop - 0.2e-6
-    vcm = window_mean(time, plot["v(vcm)"], tail, stop)
-    worst = 0.0
+    stop = plot["time"][-1]
     nodes = OUTPUTS + REPLICA
-    for plus, minus in zip(nodes[::2], nodes[1::2]):
-        common = window_mean(time, (plot[f"v({plus})"] + plot[f"v({minus})"]) / 2, tail, stop)
-        if abs(common - vcm) > COMMON_MODE_V:
-            raise BenchError(f"started at the supply, the output common mode of {plus}/{minus} settled at {common:.3f} V "
-                             f"against vcm {vcm:.3f} V")
-        worst = max(worst, abs(common - vcm))
-    return worst
+    return common_mode_error(plot, zip(nodes[::2], nodes[1::2]), stop - 0.2e-6, stop)
 
 
 def corner_hz(path):

@@ -35,11 +35,12 @@ xc2n y2n v2p vss vdd g4 g3 g2 g1 g0 gb4 gb3 gb2 gb1 gb0 cbank
 
 * replica integrator
 * The drive is cut after calibration. Without it the powered-down replica pulls its inputs through r_rep and vcm
-* dips by about 50 mv for over 10 us.
-xsdp vtp vtpr en3 pd3 vdd vss tgate wn=4 wp=4     $ wide, so that its ron is a small and steady part of r_rep
-xsdn vtn vtnr en3 pd3 vdd vss tgate wn=4 wp=4
-xrrp vtpr v3p vss r204     $ 480 kohm from each tap draws 0.6 ua and sets the ramp with c_rep
-xrrn vtnr v3n vss r204
+* dips by about 50 mv for over 10 us. The gates sit at the virtual-ground end, where the nmos has full overdrive at
+* every corner.
+xrrp vtp v3pr vss r204     $ 480 kohm from each tap draws 0.6 ua and sets the ramp with c_rep
+xrrn vtn v3nr vss r204
+xsdp v3pr v3p en3 pd3 vdd vss tgate wn=4 wp=4     $ ron below 1 kohm at 0.6 v, under 0.2 % of r_rep
+xsdn v3nr v3n en3 pd3 vdd vss tgate wn=4 wp=4
 xcrp v3p y3n c112          $ 8.7 pf per side puts the trip near 120 clock cycles at tt
 xcrn v3n y3p c112
 xswp v3p y3n rst rstb vdd vss tgate wn=1 wp=1   $ ron near 2 kohm, far below r_rep, small charge injection

@@ -64,3 +64,21 @@ def test_bank_gates_must_match_the_code(tmp_path):
 def test_missing_gate_line_fails(tmp_path):
     with pytest.raises(cal.BenchError):
         cal.read_pass_two(gate_log({4: 1.8, 3: 0.0, 2: 0.0, 1: 0.0}), tmp_path, 1.8, 16)
+
+
+def common_mode_plot(first, second):
+    time = np.linspace(0, 1e-6, 11)
+    flat = np.ones_like(time)
+    return {"time": time, "v(vcm)": 0.6 * flat, "v(ap)": (0.6 + first) * flat, "v(an)": (0.6 + first) * flat,
+            "v(bp)": (0.6 + second) * flat, "v(bn)": (0.6 + second) * flat}
+
+
+@pytest.mark.parametrize("first, second", [(0.01, 0.03), (0.03, 0.01), (-0.03, 0.01)])
+def test_common_mode_error_takes_the_worst(first, second):
+    plot = common_mode_plot(first, second)
+    assert cal.common_mode_error(plot, [("ap", "an"), ("bp", "bn")], 0, 1e-6) == pytest.approx(0.03)
+
+
+def test_common_mode_far_from_vcm_fails():
+    with pytest.raises(cal.BenchError):
+        cal.common_mode_error(common_mode_plot(0.01, 1.2), [("ap", "an"), ("bp", "bn")], 0, 1e-6)

@@ -31,8 +31,8 @@ high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low).
 | Corner error after calibration | within ±4 % | +0.06 % | +0.47 % | +1.25 % | cal |
 | Corner error before trim (code 16) | reported | +0.06 % | -21.3 % | +31.6 % | cal |
 | Latched code | | 16 | 5 | 31 | cal |
-| Code latched after reset release | 10 us | 4.96 us | 6.02 us | 4.05 us | cal |
-| Power after calibration | 4.5 mW at tt | 2.75 mW | 2.62 mW | 2.89 mW | cal |
+| Code latched after reset release | 10 us | 4.99 us | 6.02 us | 4.05 us | cal |
+| Power after calibration | 4.5 mW at tt | 2.74 mW | 2.60 mW | 2.88 mW | cal |
 | THD, 0.8 Vpp differential, 100 kHz, worst of codes 0, 16, 31 | -55 dBc | -108.6 dBc | -111.1 dBc | -103.9 dBc | thd |
 | Output noise, 1 kHz to 1 MHz, worst of codes 0, 16, 31 | 200 uVrms | 100.2 uVrms | 89.7 uVrms | 105.2 uVrms | noise |
 | Phase margin, differential, worst op-amp at codes 0 and 31 | 55 deg | 77.6 deg | 89.1 deg | 64.1 deg | stb |
