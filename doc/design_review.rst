@@ -21,7 +21,8 @@ design.
      - serious
      - One PMOS input pair compares A = (outp + vtn2) / 2 with B = (outn + vtp2) / 2 from equal unit strings, so the
        decision is a zero crossing at 0.6 V.
-     - Comparator bench at the trip voltages (``comparator``), and the cal bench at every corner.
+     - Comparator bench at the trip voltages (``comparator``, run with signoff sim, since no row uses it), and
+       the cal bench at every corner.
    * - 2
      - Off-bit plates held at vcm put up to 9.6 pF on vcm's 40 kOhm source, so the CMFB loops lose most of their
        margin at code 0.
@@ -54,12 +55,12 @@ design.
        runs 3 % long at ss_cold.
      - serious
      - Single-pair decision, threshold taps decoupled by 1.24 pF of MIM each.
-     - Comparator bench (``kick_mv``), the cal bench at ss_cold and ff_hot.
+     - Comparator bench (``kick_mv``, run with signoff sim), the cal bench at ss_cold and ff_hot.
    * - 7
      - The replica op-amp's offset stays on the output after reset and also lowers the drive, so it counts twice.
      - moderate
      - Offset target 0.7 mV sigma, budget line 2 Vos / 0.6 V.
-     - Op-amp bench offset with mismatch samples (``opamp``), row corner_mismatch.
+     - Op-amp bench offset with mismatch samples (``opamp``, run with signoff sim), row corner_mismatch.
    * - 8
      - ngspice evaluates d_cosim only at time zero for an operating point, so an .ac after the transient sees
        code 16 with the replica running.
@@ -70,7 +71,7 @@ design.
    * - 9
      - The plan's CI time summed to 32 minutes before the build.
      - moderate
-     - Benches run in parallel with the long cal runs first.
+     - signoff runs the benches in parallel on every core. The cal bench keeps its transient to 11 us.
      - The CI wall time recorded in the README.
    * - 10
      - The stretch row was written off with a full code step, the op-amp corner shift and the switch phase were
@@ -83,9 +84,11 @@ design.
        are cut off and the CMFB can only lower the first-stage sink current. The benches that start from an
        operating point can still find the good state.
      - serious
-     - Each op-amp has a start-up path that pulls its outputs down while their common mode is far above vcm.
-     - Pass 1 of the cal bench starts with every op-amp output at vdd and fails unless the output common modes
-       settle within 50 mV of vcm. The op-amp bench starts once from the same state.
+     - Two small PMOS devices on each op-amp's tail take the tail current while the inputs are far above vcm, and
+       turn the second stage on, which pulls the outputs down.
+     - The cal bench starts once at full supply with every op-amp output at vdd and fails unless each output
+       common mode settles within 50 mV of vcm, and the project's own row startup holds that figure at every
+       corner. The op-amp bench starts once from the same state.
    * - 12
      - A common-mode probe at the op-amp's output pin leaves the CMFB loop closed inside the cell, so pm_cm
        measures a suppressed external path and can pass a CMFB loop with 20 degrees of margin.

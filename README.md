@@ -29,6 +29,7 @@ high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low).
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Corner error after calibration | within ±4 % | +0.06 % | +0.47 % | +1.25 % | cal |
+| Corner error after calibration, 10 fixed-seed mismatch samples at tt | within ±4 % | -1.69 to +0.38 % | | | cal |
 | Corner error before trim (code 16) | reported | +0.06 % | -21.3 % | +31.6 % | cal |
 | Latched code | | 16 | 5 | 31 | cal |
 | Code latched after reset release | 10 us | 4.99 us | 6.02 us | 4.05 us | cal |
@@ -37,11 +38,12 @@ high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low).
 | Output noise, 1 kHz to 1 MHz, worst of codes 0, 16, 31 | 200 uVrms | 100.2 uVrms | 89.7 uVrms | 105.2 uVrms | noise |
 | Phase margin, differential, worst op-amp at codes 0 and 31 | 55 deg | 77.6 deg | 89.1 deg | 64.1 deg | stb |
 | Phase margin, common mode, worst op-amp at codes 0 and 31 | 45 deg | 57.3 deg | 63.9 deg | 52.7 deg | stb |
+| Output common mode from vcm after a start with every op-amp output at vdd (project's own row) | 50 mV | 6.5 mV | 15.6 mV | 7.8 mV | cal |
 | Engine testbench failures | 0 | 0 | | | logic |
 
 The typical corner is the calibration point: the engine's constants were set from the tt run of the cal bench, so
-its small error there is by construction. The figures of the fixed-seed mismatch run (10 samples at tt) are in the
-CI log, and the model, flow and layout rows are still open (see below). The poly resistor model of the kit has its
+its small error there is by construction. The mismatch figures come from the `signoff run` of CI. The model, flow
+and layout rows are still open, and `signoff/pending` lists them. The poly resistor model of the kit has its
 voltage coefficient commented out, so the THD figures contain no resistor nonlinearity, and ngspice's devices are
 silent in transient, so the noise figure is the .noise result of the filter with the engine held at a fixed code.
 
@@ -96,5 +98,6 @@ prints.
 
 ## CI
 
-`.ci/run` installs what it needs, builds the engine from source and runs `make test`. The measured wall time of a
-whole run is printed at its end.
+`.ci/run` installs what it needs, builds the engine from source and runs `make test`, and prints its wall time at
+the end. A whole run on a clean clone took 680 s on 8 cores, of which `signoff run` took 667 s. The cal bench is
+the longest part: 13 whole-circuit transients of about 6 minutes each.
