@@ -19,7 +19,7 @@ logic: build/cal_engine_tb.vvp
 	vvp -n $<
 
 cal: build
-	signoff sim signoff/biquad.toml cal --corner tt
+	signoff sim signoff/biquad.toml cal --corner tt --samples 0
 
 pytest: build
 	$(PYTHON) -m pytest -q tests

@@ -51,6 +51,19 @@ The op-amp uses the kit's low-threshold transistors for its input pair, bias and
 PMOS pair at a 0.6 V common mode has no headroom at ss, 1.7 V and -40 C. The design notes give the reasons for this
 and the other departures from the plan.
 
+## Calibration
+
+The engine counts clock cycles from the opening of the replica's reset switches to the edge that sees the
+comparator's decision through its synchroniser. It forms e = 100 (N_nom - N0) / (N - N0) - 100 in 1/16 % steps and
+latches code = round(C_mid (100 + e) / 100) - 36, clamped to 0 to 31. Counts below 64 or above 250, a comparator
+already high at the end of the settle time, and no decision within 255 cycles set err and keep code 16.
+
+The three constants in `rtl/cal_pkg.sv` were set once from the cal bench at tt and are never changed per corner.
+K = N_nom - N0 is the replica's trip time at tt in cycles (124.89, from the crossing of the comparator inputs). N0
+is the engine's fixed latency of two edges, the 0.08 cycle delay from the clock edge to the opening of the reset
+switches, the comparator's lag of about 1.1 cycles, and half a cycle for the mean quantisation. C_mid is the number
+of capacitor units that puts the corner at 1.00 MHz at tt (52.03, from the AC of codes 14 and 16).
+
 ## Ports
 
 | Port | Direction | Description |
