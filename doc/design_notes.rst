@@ -73,3 +73,18 @@ Engine reset in co-simulation
    ngspice drives every d_cosim input to 0 before the engine waits on rst_n, so a reset held from time zero takes
    effect only at the first clock edge. The benches run the clock during reset. A release that falls on a clock
    edge is avoided by placing the release between edges.
+
+Open against the plan's targets
+-------------------------------
+
+These figures come from the comparator bench (``signoff sim signoff/biquad.toml comparator``) on the schematic.
+No row of the specification judges them, and the cal rows, which carry their effect, are met.
+
+Summing-node settling
+   The plan asks the summing nodes to settle within 5 ns. After each decision they take about 25 ns to come within
+   0.05 mV, at every corner. The disturbance is mostly common mode (1.9 mV peak to peak at tt). Its differential
+   part is 0.06 to 0.18 mV and settles within 0.4 ns at tt but takes 18 ns at ff_hot.
+
+Comparator idle current
+   With cal_en low the comparator draws 20 nA at tt and 240 nA at ff_hot. The cause at ff_hot has not been
+   traced.

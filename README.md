@@ -112,5 +112,6 @@ prints.
 ## CI
 
 `.ci/run` installs what it needs, builds the engine from source and runs `make test`, and prints its wall time at
-the end. A whole run on a clean clone took 680 s on 8 cores, of which `signoff run` took 667 s. The cal bench is
+the end. A whole run on a clean clone took 732 s on 8 cores, of which `signoff run` took 721 s, with one other
+whole-circuit simulation running beside it. The cal bench is
 the longest part: 13 whole-circuit transients of about 6 minutes each.
