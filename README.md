@@ -36,7 +36,7 @@ high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low).
 | Power after calibration | 4.5 mW at tt | 2.74 mW | 2.60 mW | 2.88 mW | cal |
 | THD, 0.8 Vpp differential, 100 kHz, worst of codes 0, 16, 31 | -55 dBc | -108.6 dBc | -111.1 dBc | -103.9 dBc | thd |
 | Output noise, 1 kHz to 1 MHz, worst of codes 0, 16, 31 | 200 uVrms | 100.2 uVrms | 89.7 uVrms | 105.2 uVrms | noise |
-| Phase margin, differential, worst op-amp at codes 0 and 31 | 55 deg | 77.6 deg | 89.1 deg | 64.1 deg | stb |
+| Phase margin, differential, worst op-amp at codes 0 and 31 | 55 deg | 77.6 deg | 89.1 deg | 64.0 deg | stb |
 | Phase margin, common mode, worst op-amp at codes 0 and 31 | 45 deg | 57.3 deg | 63.9 deg | 52.7 deg | stb |
 | Output common mode from vcm after a start with every op-amp output at vdd (project's own row) | 50 mV | 6.5 mV | 15.6 mV | 7.8 mV | cal |
 | Engine testbench failures | 0 | 0 | | | logic |
