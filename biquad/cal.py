@@ -190,11 +190,15 @@ def read_pass_one(path, vdd):
     if len(before) == 0:
         raise BenchError("no clock edge before the replica reset opened")
     result["start_cycles"] = (start - before[-1]) * CLOCK_HZ
-    balance = crossing(time, plot["v(xdut.xcore.cmpa)"] - plot["v(xdut.xcore.cmpb)"], 0.0, after=start)
-    result["trip_cycles"] = (balance - start) * CLOCK_HZ if balance is not None else 0.0
+    # with no decision (a timeout) neither count nor trip time exists, so neither is reported
     trip = crossing(time, plot["v(cmp)"], half, after=start)
-    # the engine's count also takes the edge that samples cmp and the edge that sees it synchronised
-    result["count"] = int(np.count_nonzero((edges > start) & (edges <= trip))) + 2 if trip is not None else 0
+    if trip is not None:
+        balance = crossing(time, plot["v(xdut.xcore.cmpa)"] - plot["v(xdut.xcore.cmpb)"], 0.0, after=start)
+        if balance is None:
+            raise BenchError("the comparator tripped although its inputs never crossed")
+        result["trip_cycles"] = (balance - start) * CLOCK_HZ
+        # the engine's count also takes the edge that samples cmp and the edge that sees it synchronised
+        result["count"] = int(np.count_nonzero((edges > start) & (edges <= trip))) + 2
     stop = time[-1]
     if stop - done < SETTLED_S + 0.5e-6:
         raise BenchError(f"the run ends {stop - done:.3g} s after done, too soon to read power")
@@ -264,7 +268,8 @@ def main():
     run(folder, "pass1", "\n".join([base, surroundings(vdd, vref, ibias, ramp=True), pass_one(root, vdd)]))
     first = read_pass_one(Path(folder) / "pass1.raw", vdd)
     for name in ("latch_us", "count", "trip_cycles", "start_cycles", "code", "err", "power_mw"):
-        print(f"{name} = {first[name]:.6g}")
+        if name in first:
+            print(f"{name} = {first[name]:.6g}")
 
     log = run(folder, "pass2", "\n".join([base, surroundings(vdd, vref, ibias, ramp=False), pass_two(vdd, first["code"])]))
     offset, calibrated, untrimmed = read_pass_two(log, folder, vdd, first["code"])
