@@ -1,7 +1,13 @@
 PYTHON ?= python3
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS := ss_cold_rc_typical,ff_hot_1v7,ss_hot_rc_low,ff_cold_rc_high,tt_cold_rc_low
+MISMATCH_RUN := signoff sim signoff/biquad.toml cal --corner ss_cold,ff_hot --samples 10 --out build/mismatch
+CROSSING_RUN := signoff sim benches/crossings.toml opamp comparator bias cal --corner $(CROSSINGS) --out build/crossings
+EARLY_RUN := signoff sim benches/crossings.toml cal_early --corner tt --out build/crossings_early
 
-.PHONY: all build cal logic test pytest signoff pending clean
+.PHONY: all build deps cal logic test pytest signoff pending mismatch crossings clean
 
 all: build
 
@@ -15,22 +21,40 @@ build/cal_engine_tb.vvp: rtl/cal_pkg.sv rtl/cal_engine.sv tb/cal_engine_tb.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ $^
 
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 logic: build/cal_engine_tb.vvp
 	vvp -n $<
 
-cal: build
-	signoff sim signoff/biquad.toml cal --corner tt --samples 0
+# signoff prints a bench's figures only when it ends, so the bench's own log is followed while it runs
+CAL_LOG := build/cal/spec/cal/tt/command.log
 
-pytest: build
+cal: build deps
+	@rm -rf build/cal
+	@signoff sim signoff/biquad.toml cal --corner tt --samples 0 --out build/cal & sim=$$!; \
+	for poll in $$(seq 300); do [ -f $(CAL_LOG) ] && break; kill -0 $$sim 2>/dev/null || break; sleep 1; done; \
+	[ -f $(CAL_LOG) ] && tail --pid=$$sim -n +1 -f $(CAL_LOG); wait $$sim
+
+pytest: build deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build deps
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "open items (signoff/pending):"; cat signoff/pending
 
 test: pytest signoff pending
+
+# records outside CI, failures included
+mismatch: build deps
+	mkdir -p results
+	{ echo "\$$ $(MISMATCH_RUN)"; $(MISMATCH_RUN); } 2>&1 | tee results/mismatch.txt
+
+crossings: build deps
+	mkdir -p results
+	{ echo "\$$ $(CROSSING_RUN)"; $(CROSSING_RUN); echo "\$$ $(EARLY_RUN)"; $(EARLY_RUN); } 2>&1 | tee results/crossings.txt
 
 clean:
 	rm -rf build

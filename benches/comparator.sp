@@ -11,9 +11,9 @@ comparator bench at the replica trip point
 Vdd vdd 0 {vdd}
 
 * summing nodes
-* a - b holds at vstart until thold, then ramps at 0.075 mV/ns about a 0.6 V common mode
-Va sa 0 pwl(0 {0.6+vstart/2} {thold} {0.6+vstart/2} {thold+1u} {0.6+vstart/2+slope*0.5u})
-Vb sb 0 pwl(0 {0.6-vstart/2} {thold} {0.6-vstart/2} {thold+1u} {0.6-vstart/2-slope*0.5u})
+* a - b holds at vstart until thold, then ramps at 0.075 mV/ns about a 0.8 V common mode
+Va sa 0 pwl(0 {0.8+vstart/2} {thold} {0.8+vstart/2} {thold+1u} {0.8+vstart/2+slope*0.5u})
+Vb sb 0 pwl(0 {0.8-vstart/2} {thold} {0.8-vstart/2} {thold+1u} {0.8-vstart/2-slope*0.5u})
 Ra sa a 40k
 Rb sb b 40k
 Ca a 0 5f
@@ -38,7 +38,8 @@ let hold = 300n
 let start = -8m
 
 * ramp run
-tran 20p 1050n
+* It ends twelve cycles after cal_en falls, so that the idle window below covers whole clock periods.
+tran 20p 1130n
 let half = v(vdd)[0] / 2
 let tout = -1
 meas tran tout when v(out)=$&half rise=1 from=20n
@@ -172,6 +173,17 @@ meas tran vmax max v(out) from=20n to=400n
 let od_ok = $od_high * (vmax lt half)
 echo "delay_od_ns = $delay_od_ns"
 echo "od_ok = $&od_ok"
+
+* start of the ramp, a at 0.65 V and b at 0.95 V, eleven decisions from the first edge
+alterparam vstart = -300m
+alterparam tclk = 40n
+reset
+tran 50p 400n
+let half = v(vdd)[0] / 2
+let vmax = v(vdd)[0]
+meas tran vmax max v(out) from=20n to=400n
+let start_low = vmax lt half
+echo "start_low = $&start_low"
 .endc
 
 .end

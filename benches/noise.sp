@@ -2,11 +2,12 @@
 .include ../spice/replica.sp
 .include ../spice/biquad.sp
 .include fixed_levels.inc
+.include nodeset.inc
 xdut vdd 0 vref ibias clk inp inn outp outn vcm code4 code3 code2 code1 code0 cal_en int_rst cmp biquad
 .options sparse
 
-vip inp_src 0 dc 0.6 ac 1
-vin inn_src 0 dc 0.6
+vip inp_src 0 dc {2*vref/3} ac 1
+vin inn_src 0 dc {2*vref/3}
 rip inp_src inp 100
 rin inn_src inn 100
 

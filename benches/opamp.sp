@@ -1,4 +1,4 @@
-* opamp: op-amp 2 integrator in place (x1) and a unity-gain buffer (x2)
+* opamp: op-amp 2 integrator in place (x1) and unity-gain buffers started from vdd (x2) and from vss (x3)
 * An ideal 1 Mohm across each c2 only sets the dc point, which the outer loop sets in the filter.
 .include ../spice/opamp.sp
 
@@ -8,11 +8,12 @@
 Vdd1 vdd1 0 {vdd}
 Ib1 ib1 0 {ibias}
 Vpd1 pd1 0 0
-Rv1 vref1 vcm1 60k
+Rv1 vref1 vcm1 30k
 Rv2 vcm1 0 60k
 Vref1 vref1 0 {vref}
-Vsrc src 0 0.6
-Vvg vg 0 0.6
+Vsrcp srcp 0 0.8
+Vsrcn srcn 0 0.8
+Vvg vg 0 0.8
 X1 vdd1 0 inp inn xp xn yp yn vcm1 ib1 pd1 opamp
 * probes
 Vtp yp xp dc 0 ac 1
@@ -20,8 +21,8 @@ Vtn yn xn dc 0 ac 1 180
 Itp 0 xp dc 0 ac 0
 Itn 0 xn dc 0 ac 0 180
 * input resistors R2 (40 kOhm, res_high_po, w = 1.41)
-XR2p src inp 0 sky130_fd_pr__res_high_po w=1.41 l=172.7
-XR2n src inn 0 sky130_fd_pr__res_high_po w=1.41 l=172.7
+XR2p srcp inp 0 sky130_fd_pr__res_high_po w=1.41 l=172.7
+XR2n srcn inn 0 sky130_fd_pr__res_high_po w=1.41 l=172.7
 * integrating capacitors C2 (output to the opposite-side input)
 XC2p yp inn sky130_fd_pr__cap_mim_m3_1 w=6.08 l=6.08 m={cunits}
 XC2n yn inp sky130_fd_pr__cap_mim_m3_1 w=6.08 l=6.08 m={cunits}
@@ -39,7 +40,7 @@ XCBn yn 0 sky130_fd_pr__cap_mim_m3_1 w=6.08 l=6.08 m=31
 * x2
 Vdd2 vdd2 0 {vdd}
 Ib2 ib2 0 {ibias}
-Rv3 vref2 vcm2 60k
+Rv3 vref2 vcm2 30k
 Rv4 vcm2 0 60k
 Vref2 vref2 0 {vref}
 X2 vdd2 0 b2 a2f a2 b2 a2 b2 vcm2 ib2 0 opamp
@@ -47,8 +48,19 @@ X2 vdd2 0 b2 a2f a2 b2 a2 b2 vcm2 ib2 0 opamp
 Vn2 a2f a2 dc 0 ac 0
 CL2p a2 0 1p
 CL2n b2 0 1p
-.nodeset v(a2)=0.6 v(b2)=0.6
+.nodeset v(a2)=0.8 v(b2)=0.8
 .ic v(a2)={vdd} v(b2)={vdd}
+
+* x3
+Vdd3 vdd3 0 {vdd}
+Ib3 ib3 0 {ibias}
+Rv5 vref3 vcm3 30k
+Rv6 vcm3 0 60k
+Vref3 vref3 0 {vref}
+X3 vdd3 0 b3 a3 a3 b3 a3 b3 vcm3 ib3 0 opamp
+CL3p a3 0 1p
+CL3n b3 0 1p
+.ic v(a3)=0 v(b3)=0
 
 .control
 set noaskquit
@@ -146,6 +158,8 @@ while k < np - 1
 end
 let tdm0 = real(ac2.tdm[0])
 let tcm0 = real(tcm[0])
+* gain-bandwidth at 1 MHz (point 200 of the grid), which sets the filter's Q error
+let gbw_mhz = mA[200]*fr[200]/1e6
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_dm_deg = $&pm_dm_deg"
 echo "pm_cm_deg = $&pm_cm_deg"
@@ -153,6 +167,7 @@ echo "fc_dm_mhz = $&fc_dm_mhz"
 echo "fc_cm_mhz = $&fc_cm_mhz"
 echo "tdm_dc = $&tdm0"
 echo "tcm_dc = $&tcm0"
+echo "gbw_mhz = $&gbw_mhz"
 
 * noise (x2, unity gain: output noise = input noise)
 noise v(a2,b2) vn2 dec 20 1k 1Meg
@@ -167,25 +182,66 @@ let noise_1k_nv = onz[0]*1e9
 echo "noise_nv = $&noise_nv"
 echo "noise_1k_nv = $&noise_1k_nv"
 
-* start-up (x2: outputs and inputs at vdd at t = 0)
-tran 5n 10u
+* start-up: x2 from outputs and inputs at vdd, x3 from the stuck-low state at vss
+* each error is the largest common-mode excursion from vcm after 1.5 us, signed
+tran 5n 3u
+let late = time ge 1.5u
 let scm = (v(a2) + v(b2))/2
-let sv = v(vcm2)
 let nt = length(scm)
 let startup_cm_v = scm[nt-1]
-let startup_err_mv = (scm[nt-1] - sv[nt-1])*1000
+let e2 = (scm - v(vcm2))*late*1000
+let e2hi = vecmax(e2)
+let e2lo = vecmin(e2)
+let startup_err_mv = e2hi
+if abs(e2lo) > abs(e2hi)
+  let startup_err_mv = e2lo
+end
+let e3 = ((v(a3) + v(b3))/2 - v(vcm3))*late*1000
+let e3hi = vecmax(e3)
+let e3lo = vecmin(e3)
+let startup_low_err_mv = e3hi
+if abs(e3lo) > abs(e3hi)
+  let startup_low_err_mv = e3lo
+end
 echo "startup_cm_v = $&startup_cm_v"
 echo "startup_err_mv = $&startup_err_mv"
+echo "startup_low_err_mv = $&startup_low_err_mv"
 
 * power-down (x1)
 let vpdv = op1.v(vdd1)
 alter @vpd1[dc] = vpdv
 * the bias block is off too: its sink no longer draws from ib
+let ibv = @ib1[dc]
+set ibsave = "$&ibv"
 alter @ib1[dc] = 0
 op
 let ipd_ua = -i(vdd1)*1e6
 let opd = (v(xp) + v(xn))/2
 echo "idd_pd_ua = $&ipd_ua"
 echo "out_pd_v = $&opd"
+
+* output swing (x1): in-place dc gain with the outputs at vcm +- 0.3 V, set by splitting the source
+* every op opens a new plot, so the step is carried in a control variable
+alter @vpd1[dc] = 0
+alter @ib1[dc] = $ibsave
+set dsw = 0.012
+repeat 3
+  let vsp = 0.8 + $dsw
+  let vsn = 0.8 - $dsw
+  alter @vsrcp[dc] = vsp
+  alter @vsrcn[dc] = vsn
+  op
+  let dnext = $dsw*0.6/(v(xp) - v(xn))
+  set dsw = "$&dnext"
+end
+alter @itp[acmag] = 0
+alter @itn[acmag] = 0
+alter @vtp[acmag] = 1
+alter @vtn[acmag] = 1
+alter @vtn[acphase] = 180
+ac dec 10 10 100
+let asw = mag((v(xp) - v(xn))/(v(inp) - v(inn)))
+let swing_gain_db = 20*log10(asw[0])
+echo "swing_gain_db = $&swing_gain_db"
 .endc
 .end

@@ -6,10 +6,17 @@
 
 xdut vdd 0 vref ibias clk inp inn outp outn vcm code4 code3 code2 code1 code0 cal_en int_rst cmp
 + d1p d1n y1p y1n d2p d2n d3p d3n y3p y3n biquad_core
-vip inp_src 0 dc 0.6
-vin inn_src 0 dc 0.6
+vip inp_src 0 dc {2*vref/3}
+vin inn_src 0 dc {2*vref/3}
 rip inp_src inp 100
 rin inn_src inn 100
+
+* operating-point hints, without which the operating point at ss_cold ends in ngspice's transient fallback
+.nodeset v(y1p)=0.8 v(y1n)=0.8 v(outp)=0.8 v(outn)=0.8 v(y3p)=0.8 v(y3n)=0.8
+.nodeset v(d1p)=0.8 v(d1n)=0.8 v(d2p)=0.8 v(d2n)=0.8 v(d3p)=0.8 v(d3n)=0.8
+.nodeset v(xdut.v1p)=0.8 v(xdut.v1n)=0.8 v(xdut.v2p)=0.8 v(xdut.v2n)=0.8 v(xdut.v3p)=0.8 v(xdut.v3n)=0.8
+.nodeset v(xdut.xop1.o1p)=0.7 v(xdut.xop1.o1n)=0.7 v(xdut.xop2.o1p)=0.7 v(xdut.xop2.o1n)=0.7
+.nodeset v(xdut.xrep.xop3.o1p)=0.7 v(xdut.xrep.xop3.o1n)=0.7
 
 * probes
 vt1p d1p y1p dc 0 ac 0

@@ -1,5 +1,6 @@
 """Whole-circuit calibration bench: a transient with the engine in the loop, then AC at the latched code."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -14,6 +15,7 @@ CLOCK_HZ = 32e6
 RAMP_S = 1e-6
 RELEASE_S = 2e-6
 STOP_S = 11e-6
+STEP_S = 0.5e-9
 STARTUP_S = 1.5e-6
 SETTLED_S = 1e-6
 OFFSET_MATCH_V = 10e-6
@@ -43,14 +45,15 @@ def surroundings(vdd, vref, ibias, ramp):
     supply = f"pwl(0 0 {RAMP_S} {vdd})" if ramp else f"dc {vdd}"
     reference = f"pwl(0 0 {RAMP_S} {vref})" if ramp else f"dc {vref}"
     half = 0.5 / CLOCK_HZ
+    common = 2 * vref / 3
     return "\n".join([
         f"vsup vdd 0 {supply}",
         f"vref vref 0 {reference}",
         f"iib vdd ibias dc {ibias}",
         f"vclk clk_src 0 pulse(0 {vdd} {half} 1n 1n {half - 1e-9} {2 * half})",
         "rclk clk_src clk 50",
-        "vip inp_src 0 dc 0.6 ac 0.5",
-        "vin inn_src 0 dc 0.6 ac 0.5 180",
+        f"vip inp_src 0 dc {common:.6g} ac 0.5",
+        f"vin inn_src 0 dc {common:.6g} ac 0.5 180",
         "rip inp_src inp 100",
         "rin inn_src inn 100",
         "clp outp 0 1p",
@@ -60,19 +63,26 @@ def surroundings(vdd, vref, ibias, ramp):
     ])
 
 
-def pass_one(root, vdd):
+def reset_source(vdd, release):
+    """rst_n from the bench's logic, whose high level follows the supply while it ramps."""
+    if release >= RAMP_S:
+        return f"vrst rst_src 0 pwl(0 0 {release} 0 {release + 1e-9} {vdd})"
+    return f"vrst rst_src 0 pwl(0 0 {release} 0 {release + 1e-9} {vdd * release / RAMP_S:.6g} {RAMP_S} {vdd})"
+
+
+def pass_one(root, vdd, release, step):
     engine = (Path(root) / "benches/cal_engine_cosim.inc").read_text().replace("$ROOT/build/cal_engine.vvp", "./cal_engine.vvp")
     saved = ["v(vdd)", "v(vref)", "i(vsup)", "i(vref)", "v(clk)", "v(rst_n)", "v(cmp)", "v(done)", "v(err)", "v(int_rst)",
              "v(cal_en)", "v(vcm)", "v(xdut.xcore.cmpa)", "v(xdut.xcore.cmpb)", *(f"v({bit})" for bit in BITS),
              *(f"v({node})" for node in OUTPUTS)]
     return "\n".join([
         engine,
-        f"vrst rst_src 0 pwl(0 0 {RELEASE_S} 0 {RELEASE_S + 1e-9} {vdd})",
+        reset_source(vdd, release),
         "rrst rst_src rst_n 50",
         f"xeng clk rst_n cmp code4 code3 code2 code1 code0 done err cal_en int_rst vdd cal_engine_cosim vdd={vdd}",
         ".control",
         "save " + " ".join(saved),
-        f"tran 0.1n {STOP_S}",
+        f"tran {step:g} {STOP_S}",
         "write pass1.raw",
         ".endc",
     ])
@@ -82,9 +92,9 @@ def bit_levels(vdd, code):
     return [vdd if code >> (4 - index) & 1 else 0 for index in range(len(BITS))]
 
 
-def pass_zero(vdd):
-    """Every op-amp output starts at the supply, with the replica running in reset, so that a latched state would show."""
-    high = " ".join(f"v({node})={vdd}" for node in OUTPUTS + REPLICA)
+def pass_zero(vdd, step):
+    """Every op-amp output starts at vss, with the replica held in reset, so that a latched state would show."""
+    low = " ".join(f"v({node})=0" for node in OUTPUTS + REPLICA)
     levels = [f"v{bit} {bit} 0 dc {level}" for bit, level in zip(BITS, bit_levels(vdd, RESET_CODE))]
     saved = " ".join(f"v({node})" for node in OUTPUTS + REPLICA + ("vcm",))
     return "\n".join([
@@ -92,10 +102,10 @@ def pass_zero(vdd):
         f"vcal cal_en 0 dc {vdd}",
         f"virst int_rst 0 dc {vdd}",
         "ccmp cmp 0 10f",
-        f".ic {high}",
+        f".ic {low}",
         ".control",
         f"save {saved}",
-        f"tran 0.1n {STARTUP_S}",
+        f"tran {step:g} {STARTUP_S}",
         "write pass0.raw",
         ".endc",
     ])
@@ -168,14 +178,11 @@ def common_mode_error(plot, pairs, start, stop):
     return worst
 
 
-def read_pass_one(path, vdd):
+def read_pass_one(path, vdd, release):
     plot = raw.last(path, ["time", "v(done)"])
     time = plot["time"]
     half = vdd / 2
-    release = crossing(time, plot["v(rst_n)"], half)
     done = crossing(time, plot["v(done)"], half)
-    if release is None:
-        raise BenchError("reset was never released")
     result = {"err": int(plot["v(err)"][-1] > half)}
     if done is None:
         raise BenchError("done never rose")
@@ -248,7 +255,15 @@ def read_pass_two(log, folder, vdd, code):
     return float(match[1]), corner_hz(Path(folder) / "pass2_code.raw"), corner_hz(Path(folder) / "pass2_reset.raw")
 
 
-def main():
+def report(pass_name, found):
+    print(f"pass {pass_name}: " + ", ".join(f"{name} {value:.6g}" for name, value in found.items()), flush=True)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m biquad.cal")
+    parser.add_argument("--release", type=float, default=RELEASE_S, help="reset release time in s")
+    parser.add_argument("--step", type=float, default=STEP_S, help="transient step in s, also the largest time step")
+    options = parser.parse_args(argv)
     try:
         header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
         vdd, vref, ibias = (float(os.environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_IBIAS"))
@@ -263,16 +278,24 @@ def main():
     link.symlink_to(vvp)
 
     base = cells(root, header, netlist)
-    run(folder, "pass0", "\n".join([base, surroundings(vdd, vref, ibias, ramp=False), pass_zero(vdd)]))
+    print("pass 0: start with every op-amp output at vss", flush=True)
+    run(folder, "pass0", "\n".join([base, surroundings(vdd, vref, ibias, ramp=False), pass_zero(vdd, options.step)]))
     startup = read_pass_zero(Path(folder) / "pass0.raw")
-    run(folder, "pass1", "\n".join([base, surroundings(vdd, vref, ibias, ramp=True), pass_one(root, vdd)]))
-    first = read_pass_one(Path(folder) / "pass1.raw", vdd)
+    report(0, {"startup_cm_mv": startup * 1e3})
+
+    print(f"pass 1: supply ramp, reset released at {options.release * 1e6:g} us, engine in the loop", flush=True)
+    run(folder, "pass1", "\n".join([base, surroundings(vdd, vref, ibias, ramp=True),
+                                    pass_one(root, vdd, options.release, options.step)]))
+    first = read_pass_one(Path(folder) / "pass1.raw", vdd, options.release)
+    report(1, {name: value for name, value in first.items() if name != "offset_v"})
     for name in ("latch_us", "count", "trip_cycles", "start_cycles", "code", "err", "power_mw"):
         if name in first:
             print(f"{name} = {first[name]:.6g}")
 
+    print(f"pass 2: ac at code {first['code']} and at the reset code", flush=True)
     log = run(folder, "pass2", "\n".join([base, surroundings(vdd, vref, ibias, ramp=False), pass_two(vdd, first["code"])]))
     offset, calibrated, untrimmed = read_pass_two(log, folder, vdd, first["code"])
+    report(2, {"offset_uv": offset * 1e6, "corner_hz": calibrated, "untrimmed_hz": untrimmed})
     if abs(offset - first["offset_v"]) > OFFSET_MATCH_V:
         raise BenchError(f"output offset {offset * 1e6:.2f} uV in pass 2, {first['offset_v'] * 1e6:.2f} uV in pass 1: "
                          "the passes did not see one circuit")
@@ -285,7 +308,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (BenchError, raw.RawError, OSError) as error:
         print(f"cal: {error}", file=sys.stderr)
         sys.exit(1)

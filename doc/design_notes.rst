@@ -1,57 +1,97 @@
 Design notes
 ============
 
-Each entry records a failure met during design, its cause and the fix. Figures come from schematic simulations of
-the bench named in the entry.
+Each entry records a design choice that departs from the plan, or a failure met during design with its cause and
+fix. Figures come from schematic simulations of the bench named in the entry, run with ``signoff sim`` at the
+corner named.
+
+Common mode and transistor types
+--------------------------------
+
+Every transistor is an nfet_01v8 or a pfet_01v8. The kit's pfet_01v8 needs 1.0 to 1.2 V of source-gate voltage at
+ss, -40 C, so a PMOS input pair has no room for a tail at any useful common mode on 1.7 V. The op-amp and the
+comparator's preamplifier therefore take NMOS pairs, and vcm is 0.8 V (2/3 of vref), where an nfet_01v8 pair at
+ss_cold leaves about 0.13 V for its tail. vcm = 0.9 V would give the tail more room, but every switch on the virtual
+ground would then need an isolated p-well tied to its plate-side node in the drawn array. At 0.8 V every body stays
+at vss. A 60 um NMOS switch at 0.8 V measured 263 Ohm at ss_cold, 53 Ohm at tt and 34 Ohm at ff_hot (operating
+point with the kit's models), so NMOS switches alone carry the banks and the replica.
+
+The ladders are retapped around the new vcm in the ratio 1:3:3:5 of vref: vtp 1.1 V, vcm 0.8 V, vtn 0.5 V, and the
+same taps at half the impedance for vtp2 and vtn2. The ramp and the threshold are both 0.6 V, as in the first
+circuit, so the trip time stays near R_rep C_rep.
 
 Departures from the plan
 ------------------------
 
-Low-threshold devices in the op-amp
-   A pfet_01v8 input pair with its gate at the 0.6 V common mode needs 1.0 to 1.2 V of source-gate voltage at ss,
-   -40 C. Its tail then sits above the 1.7 V supply. The input pair, the tail, the bias diodes, the second-stage
-   PMOS loads and the second-stage NMOS use pfet_01v8_lvt and nfet_01v8_lvt. The pair is 400 um by 2 um per side,
-   because the low-threshold PMOS matches worse (10.9 mV um), and 0.7 mV of offset sigma needs about 800 um2.
-   The specification names nfet_01v8 and pfet_01v8 as the transistors of the design. This departure is listed as
-   open in signoff/pending until it is accepted or the common mode is moved.
+Replica drive opened during reset
+   The drive switches close only while cal_en is high and int_rst is low (a NOR of the replica's power-down and the
+   reset gate). The reset switch then carries no drive current, so its on-resistance gives the ramp no head start
+   at any corner, and the reset switch only has to empty C_rep within the settle time (4 um, about 4 kOhm at
+   ss_cold). The drive switches sit at the virtual-ground end and are 40 um NMOS, 0.4 kOhm at ss_cold, below 0.1 %
+   of R_rep.
 
-Comparator with a preamplifier
-   A StrongARM with its PMOS input pair straight on the 40 kOhm summing nodes kicked them by +180 mV and -350 mV
-   on every clock edge, and they did not settle within a cycle. A pair large enough for 1 mV of offset sigma has
-   0.6 to 1 pF of gate on each node, which is floated by the tail and drain swings. The PMOS pair now works as a
-   continuous preamplifier (gain 6.6 at ss_cold, 15 at tt, 20 at ff_hot) ahead of an NMOS StrongARM and a NAND SR
-   latch. The decision stays a single-pair zero crossing at 0.6 V.
+Phase lead for Q
+   Two capacitor units across each second-integrator input resistor give a lead of Cz / C(k) at f0. With one unit
+   the q bench at tt gave +1.87 %, +1.11 % and +0.76 % at codes 0, 16 and 31. With two units every code and corner
+   lies within -0.9 % to +0.9 %.
+
+Comparator preamplifier with resistor loads
+   PMOS diode loads put the preamplifier's outputs at 0.26 V (ss_cold) to 0.46 V (ff_hot), where the pair ran in
+   triode. res_high_po loads at eight times the tail resistor put the outputs at 1.04 to 1.14 V with a gain of 15.5 to
+   16.3 at every corner, and NMOS cascodes keep the latch's kick off the pair's drains. At that output level the
+   StrongARM takes NMOS inputs, because a PMOS input would see about 0.56 V of source-gate voltage at ss_cold.
 
 Failures and fixes
 ------------------
 
-Comparator preamplifier tail
-   A current-source tail had no headroom at ss_cold and 1.7 V, for the same reason as the op-amp pair. A plain
-   switch tail gave 0.8 to 110 uA over the corners, an output common mode from 0.66 to 1.45 V and a gain of 2.3
-   at ss_cold. The tail is a switch in series with a 9 kOhm res_high_po, and the diode loads have cross-coupled
-   NMOS at 2/3 of their size.
+Op-amp operating point
+   The start-up devices remove the stuck-low state but put a fold into ngspice's source stepping, and with small
+   devices the operating point fell back to a transient solve, which moved the idle current by about 1 %. Start-up
+   devices of w/l 7 or more (w=14, l=1) converged directly in every bench.
 
-Comparator kickback through the wells
-   With the preamplifier pair's n-wells tied to its tail, the latch kick coupled through the drain junctions into
-   the tail and onto the summing nodes (34.6 mV). The wells go to vdd, which leaves 1.9 mV at tt, mostly common
-   mode.
+Op-amp common-mode margin
+   The first CMFB amplifier left 19 degrees of common-mode margin, from a pole of its mirror node near 14 MHz under a
+   12 MHz crossover. Twice the CMFB current and a degeneration resistor between split tails give 54 to 60 degrees in
+   the op-amp bench.
 
-Op-amp latched at the supply
-   After a supply ramp with the outputs high, both filter op-amps stayed with their outputs at vdd, because their
-   PMOS pairs were cut off and the CMFB can only lower the first-stage sink current. Without a start-up path the
-   op-amp bench showed this at every corner. A detector comparing the output common mode with vcm stopped acting
-   a threshold above vcm at ss_cold, where the inputs still held the pair off. Two small PMOS devices on the tail,
-   gated by vcm, now take the tail current when the inputs are high and lift the first-stage outputs. The cal bench
-   starts once with every op-amp output at vdd (pass 0) and fails unless each output common mode settles within
-   50 mV of vcm.
+Op-amp output common mode
+   The weak-inversion tail runs at about 90 % of its nominal current, so the fixed and CMFB load shares left the
+   output common mode 15 to 40 mV from vcm. The load ratio is set for the real tail current, which leaves 3 mV.
 
-vcm dip after calibration
-   In the fixed-seed mismatch run, pass 2 of the cal bench found output offsets 10 to 120 uV away from pass 1's,
-   which fails the 10 uV check that both passes saw one circuit. At power-down the replica op-amp pulls its outputs
-   to vss, C_rep carries the step to its inputs, and R_rep then drew current from the drive ladder: vcm fell by
-   47 mV and took more than 10 us to return, so pass 1 ended on a moving common mode. A tighter reltol (1e-5)
-   gave the same offset, which ruled out the simulator's tolerance. Transmission gates on cal_en now cut the
-   replica's drive from vtp and vtn after calibration. Their on-resistance is part of R_rep and is calibrated out with it.
+Op-amp nulling resistor at ss_cold
+   With a 1.34 kOhm nulling resistor the zero flattened the loop gain above 50 MHz at ss_cold, and in the filter the
+   replica in reset kept under 30 degrees of margin. The resistor is 1.0 kOhm and the second-stage PMOS is shortened
+   to 0.35 um to hold the margin at ff_hot.
+
+Stability bench at ss_cold
+   At ss_cold the stb bench's operating points ended in ngspice's transient fallback after gmin and source stepping
+   failed. The margins agreed with the converged runs, but a transient operating point can leave a latch half-way.
+   Node sets of 0.8 V on the outputs and virtual grounds and 0.7 V on each op-amp's first-stage outputs give a direct
+   operating point at every corner. The thd, noise and q benches carry the same node sets.
+
+Comparator kickback
+   Without cascodes the latch pulled the preamplifier's outputs down by 66 mV, and the pair's gate-drain capacitance
+   carried this to the summing nodes (1.27 mV differential, 25 ns to settle). Cascodes, and a cascode gate
+   decoupled to cal_en, leave 0.03 to 0.05 mV differential, which never leaves the 0.05 mV settling band.
+
+Comparator offset from the SR latch
+   The NAND SR latch loaded xa and xb differently with its state, which gave 0.40 mV of offset in the nominal cell.
+   Equal inverters on xa and xb now drive a NOR latch, and the nominal offset is below 0.001 mV.
+
+Comparator idle current
+   With only the tail switch open, the tail crept up through the cascode path and the idle current fell as 1 / t
+   (134 nA at tt in the bench's window). At ff_hot PMOS leakage of the clock inverter added about 125 nA. The cascode
+   gate is pulled to vss with cal_en low and the idle PMOS devices are narrow, which leaves 2.1 nA at tt and 19 nA at
+   ff_hot.
+
+Comparator enable
+   With the tail switch removed, the tail fell to vss while idle, and at enable the pair's channel charge lifted the
+   summing nodes by 190 mV, so the comparator tripped before the ramp at tt. The switch stays, and the cascode gate's
+   capacitor to cal_en lifts it at once, where the 1 uA feed alone took 100 ns.
+
+Comparator bench idle window
+   The ramp transient of the comparator bench ended at 1050 ns while the idle window ran to 1125 ns, so the idle
+   average covered 5.6 clock periods and kept part of the clock feedthrough. The transient now runs to 1130 ns.
 
 Stuck-state start with a dead supply
    A first version of the cal bench held the op-amp outputs at vdd through .ic while the supply ramped from zero.
@@ -74,17 +114,38 @@ Engine reset in co-simulation
    effect only at the first clock edge. The benches run the clock during reset. A release that falls on a clock
    edge is avoided by placing the release between edges.
 
-Open against the plan's targets
--------------------------------
+vcm dip after calibration
+   In the fixed-seed mismatch run, pass 2 of the cal bench found output offsets 10 to 120 uV away from pass 1's,
+   which fails the 10 uV check that both passes saw one circuit. At power-down the replica op-amp pulls its outputs
+   to vss, C_rep carries the step to its inputs, and R_rep then drew current from the drive ladder: vcm fell by
+   47 mV and took more than 10 us to return, so pass 1 ended on a moving common mode. A tighter reltol (1e-5)
+   gave the same offset, which ruled out the simulator's tolerance. The replica's drive switches now open after
+   calibration (and, in the present circuit, during reset too). Their on-resistance is part of R_rep and is
+   calibrated out with it.
 
-These figures come from the comparator bench (``signoff sim signoff/biquad.toml comparator``) on the schematic.
-No row of the specification judges them, and the cal rows, which carry their effect, are met.
+First circuit
+-------------
 
-Summing-node settling
-   The plan asks the summing nodes to settle within 5 ns. After each decision they take about 25 ns to come within
-   0.05 mV, at every corner. The disturbance is mostly common mode (1.9 mV peak to peak at tt). Its differential
-   part is 0.06 to 0.18 mV and settles within 0.4 ns at tt but takes 18 ns at ff_hot.
+The first circuit had a 0.6 V common mode, a low-threshold PMOS op-amp pair and a PMOS comparator preamplifier. It
+was replaced by the standard-transistor circuit above. These failures were met on it, and the start-up case is
+mirrored in the present op-amp, which starts from its outputs at vss.
 
-Comparator idle current
-   With cal_en low the comparator draws 20 nA at tt and 240 nA at ff_hot. The cause at ff_hot has not been
-   traced.
+Op-amp latched at the supply
+   After a supply ramp with the outputs high, both filter op-amps stayed with their outputs at vdd, because their
+   PMOS pairs were cut off and the CMFB can only lower the first-stage sink current. Without a start-up path the
+   op-amp bench showed this at every corner. A detector comparing the output common mode with vcm stopped acting
+   a threshold above vcm at ss_cold, where the inputs still held the pair off. Two small PMOS devices on the tail,
+   gated by vcm, now take the tail current when the inputs are high and lift the first-stage outputs. The cal bench
+   starts once with every op-amp output at vdd (pass 0) and fails unless each output common mode settles within
+   50 mV of vcm.
+
+Comparator preamplifier tail
+   A current-source tail had no headroom at ss_cold and 1.7 V, for the same reason as the op-amp pair. A plain
+   switch tail gave 0.8 to 110 uA over the corners, an output common mode from 0.66 to 1.45 V and a gain of 2.3
+   at ss_cold. The tail is a switch in series with a 9 kOhm res_high_po, and the diode loads have cross-coupled
+   NMOS at 2/3 of their size.
+
+Comparator kickback through the wells
+   With the preamplifier pair's n-wells tied to its tail, the latch kick coupled through the drain junctions into
+   the tail and onto the summing nodes (34.6 mV). The wells go to vdd, which leaves 1.9 mV at tt, mostly common
+   mode.

@@ -3,8 +3,9 @@ Design review
 
 The architecture was reviewed before design work by reviewers who had the specification and the plan only. Each
 finding below names the failing case, its severity, the fix taken into the design, and the test or run that covers
-it. Findings 11 and 12 come from a second reading of the plan and were checked against the first transistor-level
-design.
+it. Findings 11 to 15 come from a reading of the first transistor-level circuit against the plan, and findings 16
+to 18 from a review of the plan's second revision. Two more faults were found by the circuit's own benches and are
+listed after the table.
 
 .. list-table::
    :header-rows: 1
@@ -19,8 +20,8 @@ design.
      - A StrongARM with two input pairs, each 0.6 V off balance at the trip, moves its threshold with the replica's
        output common mode (gm ratio 4 to 13 at ss_cold), about 1.4 % of the corner for 5 mV.
      - serious
-     - One PMOS input pair compares A = (outp + vtn2) / 2 with B = (outn + vtp2) / 2 from equal unit strings, so the
-       decision is a zero crossing at 0.6 V.
+     - One NMOS input pair compares A = (outp + vtn2) / 2 with B = (outn + vtp2) / 2 from equal unit strings, so the
+       decision is a zero crossing at vcm (0.8 V).
      - Comparator bench at the trip voltages (``comparator``, run with signoff sim, since no row uses it), and
        the cal bench at every corner.
    * - 2
@@ -80,19 +81,84 @@ design.
      - Figures corrected in the plan's tables.
      - No test of its own. The corner rows carry the combined effect.
    * - 11
-     - Both filter op-amps can latch with their outputs at vdd after a supply ramp, because their PMOS input pairs
-       are cut off and the CMFB can only lower the first-stage sink current. The benches that start from an
-       operating point can still find the good state.
+     - The op-amp's input pair, tail, bias and second stage used low-threshold devices, which the specification does
+       not name. A standard PMOS pair at a 0.6 V common mode puts its tail above a 1.7 V supply at ss, -40 C.
      - serious
-     - Two small PMOS devices on each op-amp's tail take the tail current while the inputs are far above vcm, and
-       turn the second stage on, which pulls the outputs down.
-     - The cal bench starts once at full supply with every op-amp output at vdd and fails unless each output
-       common mode settles within 50 mV of vcm, and the project's own row startup holds that figure at every
-       corner. The op-amp bench starts once from the same state.
+     - Only nfet_01v8 and pfet_01v8: an NMOS input pair at vcm = 0.8 V (2/3 of vref), NMOS bank switches sized at
+       ss_cold, an NMOS comparator preamplifier, and the ladders retapped around the new vcm.
+     - ``tests/test_devices.py`` fails on any other transistor type in spice/. Every row at every corner.
    * - 12
-     - A common-mode probe at the op-amp's output pin leaves the CMFB loop closed inside the cell, so pm_cm
-       measures a suppressed external path and can pass a CMFB loop with 20 degrees of margin.
+     - Q rises with the code from the integrators' finite loop bandwidth (0.745 at code 0, 0.729 at code 16 at tt in
+       the first circuit), so the -3 dB point moves against f0 differently at each code.
      - serious
-     - The op-amp has separate drive and CMFB-sense pins, joined in the analog top. The stb bench breaks every
-       loop between the drive pin and that joint, and fails when no unity crossing is found.
+     - Two capacitor units across each second-integrator input resistor give a phase lead of Cz / C(k), which
+       scales with f0 as the lag does.
+     - Row q (``q``), a second-order fit of the AC response at codes 0, 16 and 31, every corner.
+       ``tests/test_qfit.py`` covers the fit.
+   * - 13
+     - On a fresh machine ``make test`` stopped at the missing Python modules, and ``make cal`` printed nothing until
+       it ended.
+     - serious
+     - ``make test`` installs the pinned packages of requirements.txt, ``.ci/run`` calls only ``make test``, and
+       ``make cal`` follows the bench's log pass by pass.
+     - CI on a clean clone with an empty HOME.
+   * - 14
+     - A reset released during the supply ramp starts the count on a reference that is still rising, and nothing
+       flags it.
+     - moderate
+     - The reset condition (rst_n held low until vdd and vref are in range) is stated with the ports. One recorded
+       run releases rst_n 0.2 us into the 1 us supply ramp.
+     - ``make crossings`` (bench ``cal_early``), recorded in results/crossings.txt.
+   * - 15
+     - Resistors and capacitors low at -40 C give RC of about 0.72 of typical, below the 0.77 that the top code
+       reaches, so the corner lands several percent high after calibration.
+     - moderate
+     - None within the specification, which fixes the bank's span. The crossing is run and its figure listed.
+     - ``make crossings`` (corner tt_cold_rc_low), recorded in results/crossings.txt.
+   * - 16
+     - During reset the replica's drive current flows through the reset switch, whose on-resistance at 0.8 V grows
+       at ss_cold, so the ramp gets a head start of several clock cycles that N0 absorbs only at tt.
+     - serious
+     - The drive switches open while the integrator is held in reset (a NOR of int_rst and the power-down), so the
+       reset switch carries no current. The drive switches are 40 um NMOS, 0.4 kOhm at ss_cold, below 0.1 % of
+       R_rep.
+     - Rows corner and corner_mismatch at ss_cold (``cal``), ``make mismatch`` and ``make crossings``. The model's
+       trip term is part of the model bench, which is not built yet.
+   * - 17
+     - The model's corner 1 / (2 pi R C) leaves out the drop from finite loop bandwidth and reads 3 to 4 % high.
+     - serious
+     - The model must solve the Tow-Thomas network with each op-amp's in-place loop gain. The lead of finding 12
+       holds Q.
+     - Row q now. The model row is open in signoff/pending until the model bench is built.
+   * - 18
+     - With vcm near 0.9 V and isolated-body switches, a p-well on the virtual ground is forward-biased by an off
+       bit's plate at vss and clamps the virtual ground.
+     - serious
+     - Not applicable: vcm is 0.8 V and every switch body is at vss, so no isolated well is used.
+     - Rows startup, corner and pm_cm, pm_dm at codes 0 and 31 (``cal``, ``stb``).
+
+Found in simulation
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - After a supply ramp an op-amp can settle in a stuck state with its input pair cut off. With the NMOS pair
+       the outputs and inputs sit near vss, the PMOS loads hold the first stage high and the second stage off.
+     - serious
+     - Small NMOS devices gated by vcm take the tail current while the inputs are below vcm and pull the first stage
+       down, which turns the second stage on.
+     - The cal bench starts once at full supply with every op-amp output at vss and fails unless each output common
+       mode settles within 50 mV of vcm. The project's own row startup holds that figure at every corner. The op-amp
+       bench starts from the same state and from the outputs at vdd.
+   * - A common-mode probe at the op-amp's output pin leaves the CMFB loop closed inside the cell, so pm_cm measures
+       a suppressed external path and can pass a CMFB loop with 20 degrees of margin.
+     - serious
+     - The op-amp has separate drive and CMFB-sense pins, joined in the analog top. The stb bench breaks every loop
+       between the drive pin and that joint, and fails when no unity crossing is found.
      - Rows pm_dm and pm_cm (``stb``), ``tests/test_stb.py``.

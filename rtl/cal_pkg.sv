@@ -2,13 +2,13 @@
 
 package cal_pkg;
 
-  // design constants, set once from the cal bench at tt. The replica trips 124.89 cycles after its reset opens and
-  // the engine counts N = 129. Counts at two nearby trip times place the latency at 2 edges, 0.08 cycles of start
-  // delay and about 1.1 cycles of comparator lag. N0 adds half a cycle to that, and 52.03 capacitor units put the
-  // corner at 1.00 MHz.
-  localparam int N0_16 = 59;
-  localparam int KNOM_16 = 1998;
-  localparam int C_MID_16 = 832;
+  // design constants, set once from the cal bench at tt. The replica's summing nodes balance 125.61 cycles after its
+  // reset opens, the comparator decides on the next clock edge and the engine counts N = 128. N0 is the 2 edges of
+  // synchroniser and count, the 0.08 cycle from the clock edge to the opening of the reset, and half a cycle for the
+  // mean wait for the deciding edge. 50.41 capacitor units put the corner at 1.00 MHz (AC at codes 13 to 17).
+  localparam int N0_16 = 41;
+  localparam int KNOM_16 = 2010;
+  localparam int C_MID_16 = 807;
 
   // count window, 0.5 and about 2 times N_nom, below the 255-cycle timeout
   localparam int N_LO = 64;

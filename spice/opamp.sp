@@ -1,7 +1,5 @@
 * opamp: two-stage miller fully differential op-amp with resistive-sense cmfb
 
-* The input pair, the bias diodes and the second stage use the low-threshold devices. A standard pfet_01v8 pair
-* with its gate at 0.6 V puts the tail above a 1.7 V supply at ss and -40 C.
 .subckt opamp vdd vss inp inn outp outn senp senn vcm ib pd
 
 * power-down
@@ -9,75 +7,85 @@ xminvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xminvn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bias reference, cut by pd
-xmb0 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ 10 ua diode, long for mirror accuracy
+xmb0 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58       $ 10 ua diode, wide so ib stays near 0.38 v at ss, -40 c
 xmsn ib pdb pb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ gate opens ib in power-down
 xmsp ib pd pb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpb pb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ pmos gate line to vdd in power-down
-xmb1 nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58     $ 10 ua into the nmos bias diode
-xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ sets the fixed 5 ua load share
+xmb1 nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58       $ 10 ua copy into the tail diode
+xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58       $ same density as the tails
 xmnbpd nb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb2 ns pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58       $ 10 ua copy into the sink diode
+xmns ns ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ 1:27.5 with the output sinks
+xmnspd ns pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * first stage
-xmt tail pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ 100 ua tail, ten times the reference
-xm1p o1p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58  $ 800 um2 for 0.7 mv offset sigma and low flicker noise
-xm1n o1n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58
-xm3ap o1p nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ fixed 5 ua, small so start-up current wins
-xm3an o1n nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3bp o1p cmn vss vss sky130_fd_pr__nfet_01v8 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58        $ cmfb share, 2.25 times the cmfb diode
-xm3bn o1n cmn vss vss sky130_fd_pr__nfet_01v8 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xmo1p o1p pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58      $ second stage off in power-down
-xmo1n o1n pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The pair leaves the tail only 0.13 v at ss, -40 c, so the tail runs in weak inversion at about 90 % of its
+* nominal 100 ua. The split between the fixed and cmfb load shares is set for that current, which tracks at
+* every corner.
+xmt tail nb vss vss sky130_fd_pr__nfet_01v8 w=400 l=1 ad=116 as=116 pd=800.58 ps=800.58          $ weak inversion, saturated within the 0.13 v left
+xm1p o1p inp tail vss sky130_fd_pr__nfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58          $ 200 um2 for offset and flicker noise, 0.9 pf of gate
+xm1n o1n inn tail vss sky130_fd_pr__nfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
+xm3ap o1p pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58            $ fixed 5 ua, small so start-up current wins
+xm3an o1n pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm3bp o1p cmp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58        $ cmfb share, 1.125 times the cmfb diode, long for matching
+xm3bn o1n cmp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xmo1p o1p pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ second stage off in power-down
+xmo1n o1n pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start-up
-* With the inputs pulled far above vcm (outputs stuck at vdd after power-up) the pair turns off and the tail
-* current steers into these two devices, which lift the first-stage outputs and turn the second stage on. At the
-* normal common mode they carry 0.06 to 0.25 ua each, taken from the tail.
-xmsup o1p vcm tail vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ 1/200 of the pair's w/l, off by body effect
-xmsun o1n vcm tail vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* With the outputs and inputs low the pair is off, and the tail current flows through these two devices instead.
+* They pull the first-stage outputs down and turn the second stage on. In normal operation they take about 3 ua
+* each from the tail. Longer devices carry more of it and cost common-mode phase margin.
+xmsup o1p vcm tail vss sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ 1/14 of the pair, sinks more than the fixed share
+xmsun o1n vcm tail vss sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * second stage
-xm6p outp o1p vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58    $ gm for the second pole beyond 40 mhz
-xm6n outn o1n vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm7p outp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=142 l=1 ad=41.18 as=41.18 pd=284.58 ps=284.58  $ 300 ua per side drives 14 kohm and 7 pf
-xm7n outn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=142 l=1 ad=41.18 as=41.18 pd=284.58 ps=284.58
-xmop outp pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ outputs to vss in power-down
+xm6p outp o1p vdd vdd sky130_fd_pr__pfet_01v8 w=123 l=0.35 ad=35.67 as=35.67 pd=246.58 ps=246.58   $ short for 0.23 pf of gate, gm near 3.4 ma/v
+xm6n outn o1n vdd vdd sky130_fd_pr__pfet_01v8 w=123 l=0.35 ad=35.67 as=35.67 pd=246.58 ps=246.58
+xm7p outp ns vss vss sky130_fd_pr__nfet_01v8 w=110 l=0.5 ad=31.9 as=31.9 pd=220.58 ps=220.58      $ 310 ua per side drives the in-place load
+xm7n outn ns vss vss sky130_fd_pr__nfet_01v8 w=110 l=0.5 ad=31.9 as=31.9 pd=220.58 ps=220.58
+xmop outp pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ outputs to vss in power-down
 xmon outn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * miller compensation
-xccp o1p ccp cunit19                                                         $ 1.47 pf sets the unity-gain frequency near 45 mhz
-xccn o1n ccn cunit19
-xrzpa ccp outp vss sky130_fd_pr__res_high_po w=1.41 l=9.01                     $ two units in parallel, 1.18 kohm, zero beyond crossover
-xrzpb ccp outp vss sky130_fd_pr__res_high_po w=1.41 l=9.01
-xrzna ccn outn vss sky130_fd_pr__res_high_po w=1.41 l=9.01
-xrznb ccn outn vss sky130_fd_pr__res_high_po w=1.41 l=9.01
+* Keep rz near 1 kohm. At 1.34 kohm the zero flattens the loop gain above 50 mhz at ss, -40 c, and the crossover
+* in the filter moves past 200 mhz, where the replica in reset keeps under 30 degrees of margin.
+xccp o1p ccp cunit23                                                         $ 1.78 pf sets the gain-bandwidth near 80 mhz
+xccn o1n ccn cunit23
+xrzpa ccp outp vss sky130_fd_pr__res_high_po w=1.41 l=7.47                     $ two units in parallel, 1.0 kohm, zero beyond the crossover
+xrzpb ccp outp vss sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrzna ccn outn vss sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrznb ccn outn vss sky130_fd_pr__res_high_po w=1.41 l=7.47
 
 * common-mode sense
 xrsp senp cms vss sky130_fd_pr__res_high_po w=1.41 l=867                      $ 200 kohm, light load on the outputs
 xrsn senn cms vss sky130_fd_pr__res_high_po w=1.41 l=867
-xcsp senp cms cunit3                                                           $ 232 ff bypass keeps the sense pole out of the loop
-xcsn senn cms cunit3
+xcsp senp cms cunit5                                                           $ 388 ff bypass keeps the sense pole out of the loop
+xcsn senn cms cunit5
 
 * common-mode error amplifier
-xmtc tailc pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58   $ 40 ua tail
-xmc1 cmn cms sc1 sc1 sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58       $ sense side, drives the load share
-xmc2 cmr vcm sc2 sc2 sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58       $ reference side, gate only on vcm
-xrdc1a tailc sc1m vss sky130_fd_pr__res_high_po w=1.41 l=9.01                                      $ 4.7 kohm degeneration sets the cm crossover
-xrdc1b sc1m sc1 vss sky130_fd_pr__res_high_po w=1.41 l=9.01
-xrdc2a tailc sc2m vss sky130_fd_pr__res_high_po w=1.41 l=9.01
-xrdc2b sc2m sc2 vss sky130_fd_pr__res_high_po w=1.41 l=9.01
-xmc3 cmn cmn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58             $ diode, long to match the load share
-xmc4 cmr cmr vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Each side has its own tail, so the degeneration resistor carries no dc and costs no headroom.
+xmtc1 tc1 nb vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58      $ 40 ua nominal per side
+xmtc2 tc2 nb vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xrdc tc1 tc2 vss sky130_fd_pr__res_high_po w=1.41 l=40                                            $ 9.5 kohm sets the cm crossover near 5 mhz
+xmc1 cmp cms tc1 vss sky130_fd_pr__nfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58        $ sense side, wide to leave its tail 0.12 v at ss, -40 c
+xmc2 cmr vcm tc2 vss sky130_fd_pr__nfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58        $ reference side, gate only on vcm
+xmc3 cmp cmp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58            $ diode, 40 ua keeps the cmp pole above 30 mhz
+xmc4 cmr cmr vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmcpd cmp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ cmfb share off in power-down
 
 * wire load estimate
 cw1 o1p vss 10f
 cw2 o1n vss 10f
 cw3 tail vss 10f
 cw4 cms vss 5f
-cw5 cmn vss 5f
+cw5 cmp vss 5f
 cw6 pb vss 10f
+cw7 tc1 vss 3f
+cw8 tc2 vss 3f
 .ends opamp
 
-.subckt cunit19 t b
+.subckt cunit23 t b
 x1 t b cunitop
 x2 t b cunitop
 x3 t b cunitop
@@ -97,13 +105,19 @@ x16 t b cunitop
 x17 t b cunitop
 x18 t b cunitop
 x19 t b cunitop
-.ends cunit19
+x20 t b cunitop
+x21 t b cunitop
+x22 t b cunitop
+x23 t b cunitop
+.ends cunit23
 
-.subckt cunit3 t b
+.subckt cunit5 t b
 x1 t b cunitop
 x2 t b cunitop
 x3 t b cunitop
-.ends cunit3
+x4 t b cunitop
+x5 t b cunitop
+.ends cunit5
 
 .subckt cunitop t b
 xc t b sky130_fd_pr__cap_mim_m3_1 w=6.075 l=6.075   $ the array's 77.5 ff unit
