@@ -4,8 +4,8 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ss_cold_rc_typical,ff_hot_1v7,ss_hot_rc_low,ff_cold_rc_high,tt_cold_rc_low
 MISMATCH_RUN := signoff sim signoff/biquad.toml cal --corner ss_cold,ff_hot --samples 10 --out build/mismatch
-CROSSING_RUN := signoff sim benches/crossings.toml opamp comparator bias cal --corner $(CROSSINGS) --out build/crossings
-EARLY_RUN := signoff sim benches/crossings.toml cal_early --corner tt --out build/crossings_early
+CROSSING_RUN := signoff sim benches/crossings.toml opamp comparator bias cal --corner $(CROSSINGS) --samples 0 --out build/crossings
+EARLY_RUN := signoff sim benches/crossings.toml cal_early --corner tt --samples 0 --out build/crossings_early
 
 .PHONY: all build deps cal logic test pytest signoff pending mismatch crossings clean
 
@@ -22,7 +22,7 @@ build/cal_engine_tb.vvp: rtl/cal_pkg.sv rtl/cal_engine.sv tb/cal_engine_tb.sv
 	iverilog -g2012 -Wall -o $@ $^
 
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 logic: build/cal_engine_tb.vvp
 	vvp -n $<

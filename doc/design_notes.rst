@@ -41,6 +41,15 @@ Comparator preamplifier with resistor loads
    16.3 at every corner, and NMOS cascodes keep the latch's kick off the pair's drains. At that output level the
    StrongARM takes NMOS inputs, because a PMOS input would see about 0.56 V of source-gate voltage at ss_cold.
 
+Bench settings
+--------------
+
+Time step of the cal bench
+   ngspice takes the transient step as its largest internal step too. The cal bench ran once with 0.1 ns and once
+   with 0.5 ns at tt, ss_cold and ff_hot (``python3 -m biquad.cal --step``). Count, code, trip time (within 0.0001
+   cycle), latch time, power, start-up figure and calibrated corner were the same at every corner, and a run took
+   2 min 46 s instead of 5 min 12 s at tt. The bench uses 0.5 ns.
+
 Failures and fixes
 ------------------
 

@@ -122,8 +122,8 @@ listed after the table.
      - The drive switches open while the integrator is held in reset (a NOR of int_rst and the power-down), so the
        reset switch carries no current. The drive switches are 40 um NMOS, 0.4 kOhm at ss_cold, below 0.1 % of
        R_rep.
-     - Rows corner and corner_mismatch at ss_cold (``cal``), ``make mismatch`` and ``make crossings``. The model's
-       trip term is part of the model bench, which is not built yet.
+     - Row corner at ss_cold (``cal``), the 10 seeds of ``make mismatch`` at ss_cold and ff_hot (results/mismatch.txt)
+       and ``make crossings``. The model's trip term is part of the model bench, which is not built yet.
    * - 17
      - The model's corner 1 / (2 pi R C) leaves out the drop from finite loop bandwidth and reads 3 to 4 % high.
      - serious
