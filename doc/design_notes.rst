@@ -31,9 +31,10 @@ Replica drive opened during reset
    of R_rep.
 
 Phase lead for Q
-   Two capacitor units across each second-integrator input resistor give a lead of Cz / C(k) at f0. With one unit
-   the q bench at tt gave +1.87 %, +1.11 % and +0.76 % at codes 0, 16 and 31. With two units every code and corner
-   lies within -0.9 % to +0.9 %.
+   Two capacitor units across each second-integrator input resistor give a lead of Cz / C(k) at f0. With one unit,
+   and an earlier cut of the op-amp, the q bench at tt gave Q +1.87 %, +1.11 % and +0.76 % from 0.707 at codes 0,
+   16 and 31. With two units and the present op-amp, every code and corner of the q row in CI lies within -0.87 %
+   and +0.97 %.
 
 Comparator preamplifier with resistor loads
    PMOS diode loads put the preamplifier's outputs at 0.26 V (ss_cold) to 0.46 V (ff_hot), where the pair ran in

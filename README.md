@@ -8,8 +8,8 @@ capacitor code for f_set = 100 f_ideal / (100 + e) (Integrated realizations of r
 filters, section 4.3.5). The replica and the comparator then power down.
 
 ```
-vref ──► drive ladder ──► vtp 0.9 V, vcm 0.6 V, vtn 0.3 V
-vref ──► threshold ladder ──► vtp2, vtn2 (decoupled)
+vref ──► drive ladder ──► vtp 1.1 V, vcm 0.8 V, vtn 0.5 V
+vref ──► threshold ladder ──► vtp2 1.1 V, vtn2 0.5 V (decoupled)
 
 inp/inn ──► op-amp 1 (lossy integrator) ──► op-amp 2 (integrator) ──► outp/outn
                  ▲ capacitor banks, code[4:0]
@@ -19,63 +19,93 @@ comparator ◄── summing strings ◄── replica (op-amp 3, replica R and 
 ibias ──► bias mirrors ──► op-amps 1, 2, 3
 ```
 
+Every transistor is the kit's nfet_01v8 or pfet_01v8. The op-amps and the comparator's preamplifier have NMOS input
+pairs at a common mode of 0.8 V (2/3 of vref), because the kit's pfet_01v8 needs 1.0 to 1.2 V of source-gate
+voltage at ss and -40 C and leaves a PMOS pair no room for a tail. The capacitor banks and the replica's switches
+are NMOS alone, on the virtual ground at 0.8 V, with their bodies at vss. Two capacitor units across each
+second-integrator input resistor give a phase lead that holds Q against the op-amps' finite loop bandwidth at every
+code. The design notes give the reasons for these and the other departures from the plan.
+
 ## Results
 
-Every figure below is from the schematic: the RC array is not drawn yet. Each comes from `signoff sim
-signoff/biquad.toml BENCH --corner CORNER` on the committed sources (bench in the last column), and the same benches
-run in CI through `signoff run`. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors
-high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low).
+Every figure below is from the schematic: the RC array is not drawn yet. Each comes from the `signoff run` of CI on
+a clean clone of the committed sources (the run whose wall time is given under CI), with the bench in the last
+column, and `signoff sim signoff/biquad.toml BENCH --corner CORNER` prints the same. Corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors
+low).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Corner error after calibration | within ±4 % | +0.06 % | +0.47 % | +1.25 % | cal |
-| Corner error after calibration, 10 fixed-seed mismatch samples at tt | within ±4 % | -1.69 to +0.38 % | | | cal |
-| Corner error before trim (code 16) | reported | +0.06 % | -21.3 % | +31.6 % | cal |
-| Latched code | | 16 | 5 | 31 | cal |
-| Code latched after reset release | 10 us | 4.99 us | 6.02 us | 4.05 us | cal |
-| Power after calibration | 4.5 mW at tt | 2.74 mW | 2.60 mW | 2.88 mW | cal |
-| THD, 0.8 Vpp differential, 100 kHz, worst of codes 0, 16, 31 | -55 dBc | -108.6 dBc | -111.1 dBc | -103.9 dBc | thd |
-| Output noise, 1 kHz to 1 MHz, worst of codes 0, 16, 31 | 200 uVrms | 100.2 uVrms | 89.7 uVrms | 105.2 uVrms | noise |
-| Phase margin, differential, worst op-amp at codes 0 and 31 | 55 deg | 77.6 deg | 89.1 deg | 64.0 deg | stb |
-| Phase margin, common mode, worst op-amp at codes 0 and 31 | 45 deg | 57.3 deg | 63.9 deg | 52.7 deg | stb |
-| Output common mode from vcm after a start with every op-amp output at vdd (project's own row) | 50 mV | 6.5 mV | 15.6 mV | 7.8 mV | cal |
+| Corner error after calibration | within ±4 % | -1.12 % | -0.82 % | +0.26 % | cal |
+| Corner error after calibration, 10 fixed-seed mismatch samples | within ±4 % | -1.38 to +1.33 % | -1.06 to -0.32 % | +0.01 to +2.28 % | cal |
+| Corner error before trim (code 16) | reported | -3.01 % | -23.5 % | +27.1 % | cal |
+| Latched code | | 15 | 4 | 30 | cal |
+| Code latched after reset release | 10 us | 4.96 us | 5.99 us | 4.05 us | cal |
+| Power after calibration | 4.5 mW at tt | 3.01 mW | 2.97 mW | 3.07 mW | cal |
+| THD, 0.8 Vpp differential, 100 kHz, worst of codes 0, 16, 31 | -55 dBc | -117.7 dBc | -116.8 dBc | -117.7 dBc | thd |
+| Output noise, 1 kHz to 1 MHz, worst of codes 0, 16, 31 | 200 uVrms | 98.6 uVrms | 88.7 uVrms | 104.4 uVrms | noise |
+| Phase margin, differential, worst op-amp at codes 0 and 31 | 55 deg | 80.4 deg | 90.2 deg | 72.5 deg | stb |
+| Phase margin, common mode, worst op-amp at codes 0 and 31 | 45 deg | 60.3 deg | 61.2 deg | 56.4 deg | stb |
+| Q from 0.707, range over codes 0, 16 and 31 (project's own row) | within ±2 % | -0.29 to -0.11 % | -0.87 to -0.73 % | +0.24 to +0.97 % | q |
+| Output common mode from vcm after a start with every op-amp output at vss (project's own row) | 50 mV | 1.4 mV | 2.8 mV | 0.1 mV | cal |
 | Engine testbench failures | 0 | 0 | | | logic |
 
-The typical corner is the calibration point: the engine's constants were set from the tt run of the cal bench, so
-its small error there is by construction. The mismatch figures come from the `signoff run` of CI. The model, flow
-and layout rows are still open, and `signoff/pending` lists them. The poly resistor model of the kit has its
-voltage coefficient commented out, so the THD figures contain no resistor nonlinearity, and ngspice's devices are
-silent in transient, so the noise figure is the .noise result of the filter with the engine held at a fixed code.
+The mismatch samples at tt are the locked row of CI. Those at ss_cold and ff_hot come from `make mismatch`, whose
+output is recorded in results/mismatch.txt. The typical corner is the calibration point: the engine's constants
+were set from the tt run of the cal bench, and its error there is the code step's rounding. The model, flow and
+layout rows are still open, and `signoff/pending` lists them. The poly resistor model of the kit has its voltage
+coefficient commented out, so the THD figures contain no resistor nonlinearity, and ngspice's devices are silent in
+transient, so the noise figure is the .noise result of the filter with the engine held at a fixed code.
 
-The op-amp uses the kit's low-threshold transistors for its input pair, bias and second stage, because a standard
-PMOS pair at a 0.6 V common mode has no headroom at ss, 1.7 V and -40 C. The design notes give the reasons for this
-and the other departures from the plan.
+### Crossings
+
+`make crossings` runs the op-amp, comparator, bias and cal benches once on the schematic at corners that cross the
+specification's ranges, and the cal bench once with rst_n released 0.2 us into the 1 us supply ramp. Its output is
+recorded in results/crossings.txt.
+
+| Crossing | Process, supply, temperature, passives | Code | Corner error after calibration |
+|---|---|---|---|
+| ss_cold_rc_typical | ss, 1.7 V, -40 C, typical | 16 | +0.15 % |
+| ff_hot_1v7 | ff, 1.7 V, 85 C, low | 30 | +0.22 % |
+| ss_hot_rc_low | ss, 1.7 V, 85 C, low | 30 | +1.77 % |
+| ff_cold_rc_high | ff, 1.9 V, -40 C, high | 3 | +0.15 % |
+| tt_cold_rc_low | tt, 1.8 V, -40 C, low | 31 | +5.13 % |
+| early reset release, tt | tt, 1.8 V, 27 C, typical | 14 | +0.83 % |
+
+Resistors and capacitors low at -40 C give an RC of about 0.72 of typical, below the 0.77 that code 31 reaches, so
+that crossing misses the 4 % limit and is listed in `signoff/pending`. Every block bench kept working at every
+crossing. The smallest op-amp margins in its own bench were 63.6 degrees differential and 50.7 degrees common mode,
+and both start-ups settled within 5 mV. The comparator decided both overdrive cases and the start of the ramp
+correctly (od_ok and start_low, read from the run's logs, since the record cuts each line short), and its
+differential kick settled within 19 ns.
 
 ## Calibration
 
 The engine counts clock cycles from the opening of the replica's reset switches to the edge that sees the
 comparator's decision through its synchroniser. It forms e = 100 (N_nom - N0) / (N - N0) - 100 in 1/16 % steps and
 latches code = round(C_mid (100 + e) / 100) - 36, clamped to 0 to 31. Counts below 64 or above 250, a comparator
-already high at the end of the settle time, and no decision within 255 cycles set err and keep code 16.
+already high at the end of the settle time, and no decision within 255 cycles set err and keep code 16. The
+replica's drive switches are open while its integrator is held in reset, so the ramp starts from zero with no head
+start from the reset switch.
 
 The three constants in `rtl/cal_pkg.sv` were set once from the cal bench at tt and are never changed per corner.
-K = N_nom - N0 is the replica's trip time at tt in cycles (124.89, from the crossing of the comparator inputs). N0
+K = N_nom - N0 is the replica's trip time at tt in cycles (125.61, from the crossing of the comparator inputs). N0
 is the engine's fixed latency of two edges, the 0.08 cycle delay from the clock edge to the opening of the reset
-switches, the comparator's lag of about 1.1 cycles, and half a cycle for the mean quantisation. C_mid is the number
-of capacitor units that puts the corner at 1.00 MHz at tt (52.03, from the AC of codes 14 and 16).
+switches, and half a cycle for the mean wait for the comparator's deciding edge (2.56 in all). C_mid is the number
+of capacitor units that puts the corner at 1.00 MHz at tt (50.44, from the AC of codes 13 to 17).
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V |
-| vref | input | 1.20 V bench reference, about 24 uA load |
+| vref | input | 1.20 V bench reference, about 39 uA load after calibration at tt (36 to 44 uA over the corners) |
 | ibias | input | 10 uA bench current into the bias diode |
 | clk | input | 32 MHz clock |
-| rst_n | input | active low; calibration starts when it is released |
-| inp, inn | input | differential input, common mode 0.6 V |
+| rst_n | input | active low; must be held low until vdd and vref are within range; calibration starts when it is released |
+| inp, inn | input | differential input, common mode 0.8 V |
 | outp, outn | output | differential output, common mode at vcm, 0.8 Vpp differential full scale |
-| vcm | output | 0.6 V from the drive ladder, about 30 kOhm source, for gates only |
+| vcm | output | 0.8 V from the drive ladder, about 25 kOhm source, for gates only |
 | code[4:0] | output | latched capacitor code, 16 out of reset |
 | done | output | asserted when calibration has ended, with or without err |
 | err | output | asserted when the count was invalid; the code then stays 16 |
@@ -85,12 +115,15 @@ and reads cmp. In the benches it runs in ngspice through d_cosim on Icarus.
 
 ## Use
 
-    make cal     # calibration at tt on transistors: prints count, code and corner error
-    make test    # pytest, signoff run on every configuration in signoff/, and the open items
+    make cal        # calibration at tt on transistors: prints each pass as it runs, then count, code and corner error
+    make test       # Python packages, pytest, signoff run on every configuration in signoff/, and the open items
+    make mismatch   # the cal bench's 10 fixed seeds at ss_cold and ff_hot, recorded in results/mismatch.txt
+    make crossings  # block and cal benches at the crossings, recorded in results/crossings.txt
 
-Both need the machine's EDA tools on the PATH: ngspice with XSPICE d_cosim, Icarus Verilog, Yosys, and `signoff`,
-the project's sign-off command. The sky130A kit is read from `$PDK_ROOT`. Python 3.11 with numpy, scipy, pytest and
-matplotlib runs the analysis scripts and tests; `.ci/run` installs the Python packages from PyPI.
+These need the machine's EDA tools on the PATH: ngspice with XSPICE d_cosim, Icarus Verilog, Yosys, and `signoff`,
+the project's sign-off command. The sky130A kit is read from `$PDK_ROOT`. Python 3.11 runs the analysis scripts and
+tests, and every target above first installs the pinned numpy, scipy and pytest of requirements.txt from PyPI.
+`make cal` takes about 3 minutes.
 
 `signoff` judges every row of the specification at every corner, and its last line is the verdict. Only a last line
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI
@@ -103,15 +136,16 @@ prints.
 | spice | opamp, rc_array, comparator and bias cells, and the replica and biquad levels above them |
 | rtl | calibration engine and its design constants |
 | tb | engine testbench for Icarus |
-| benches | ngspice decks (thd, noise, stb and block benches) and the engine's co-simulation wrapper |
-| biquad | Python: the cal bench, raw-file reader, THD and loop-gain analysis, calibration model |
+| benches | ngspice decks (thd, noise, stb, q and block benches), the engine's co-simulation wrapper, and the crossings configuration |
+| biquad | Python: the cal bench, raw-file reader, THD, Q-fit and loop-gain analysis, calibration model |
 | tests | pytest tests, and planted faults in tests/faults |
-| signoff | sign-off configuration, the project's copy of the locked limits, and the open items |
+| signoff | sign-off configurations, the project's copies of the locked limits, and the open items |
+| results | recorded output of the mismatch and crossing runs |
 | doc | design review findings and design notes |
 
 ## CI
 
-`.ci/run` installs what it needs, builds the engine from source and runs `make test`, and prints its wall time at
-the end. A whole run on a clean clone took 732 s on 8 cores, of which `signoff run` took 721 s, with one other
-whole-circuit simulation running beside it. The cal bench is
-the longest part: 13 whole-circuit transients of about 6 minutes each.
+`.ci/run` installs make if it is missing, checks for the machine's tools and runs `make test`, which builds the
+engine from source, and prints its wall time at the end. A whole run on a clean clone, with an empty HOME, took
+432 s on 8 cores, of which `signoff run` took about 425 s. The cal bench is the longest part: 13 whole-circuit
+transients of about 3 minutes each.
