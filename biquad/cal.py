@@ -225,18 +225,30 @@ def read_pass_zero(path):
     return common_mode_error(plot, zip(nodes[::2], nodes[1::2]), stop - 0.2e-6, stop)
 
 
-def corner_hz(path):
-    """-3 dB frequency of the differential response, against its gain at the lowest frequency."""
-    plot = raw.last(path, ["frequency", "v(outp)", "v(outn)"])
-    frequency = np.real(plot["frequency"])
-    gain = 20 * np.log10(np.abs((plot["v(outp)"] - plot["v(outn)"]) / (plot["v(inp)"] - plot["v(inn)"])))
+def differential_response(path):
+    """Frequency and (outp - outn) / (inp - inn) of the last AC plot of a raw file that holds them."""
+    plot = raw.last(path, ["frequency", "v(outp)", "v(outn)", "v(inp)", "v(inn)"])
+    return np.real(plot["frequency"]), (plot["v(outp)"] - plot["v(outn)"]) / (plot["v(inp)"] - plot["v(inn)"])
+
+
+def minus_3db_hz(frequency, response):
+    """-3 dB frequency of a response, against its gain at the lowest frequency."""
+    gain = 20 * np.log10(np.abs(response))
     level = gain[0] - 10 * np.log10(2)
     below = np.nonzero(gain < level)[0]
     if len(below) == 0 or below[0] == 0:
-        raise BenchError(f"{path}: no -3 dB point in the sweep")
+        raise BenchError("no -3 dB point in the sweep")
     index = below[0] - 1
     share = (gain[index] - level) / (gain[index] - gain[index + 1])
     return float(np.exp(np.log(frequency[index]) + share * np.log(frequency[index + 1] / frequency[index])))
+
+
+def corner_hz(path):
+    """-3 dB frequency of the differential response in a raw file."""
+    try:
+        return minus_3db_hz(*differential_response(path))
+    except BenchError as error:
+        raise BenchError(f"{path}: {error}") from None
 
 
 def read_pass_two(log, folder, vdd, code):

@@ -5,8 +5,7 @@ import sys
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import raw
-from .cal import BenchError, corner_hz
+from .cal import BenchError, differential_response, minus_3db_hz
 
 BUTTERWORTH_Q = 1 / np.sqrt(2)
 FIT_FLOOR_DB = -10.0
@@ -55,21 +54,20 @@ def fit(frequency, response):
     if not solution.success:
         raise ValueError(f"the fit did not converge: {solution.message}")
     gain, f0, q = solution.x
-    residual = np.max(np.abs(20 * np.log10(np.abs(lowpass(frequency, gain, f0, q) / response))))
+    residual = np.max(np.abs(solution.fun)) * 20 / np.log(10)
     if residual > RESIDUAL_LIMIT_DB:
         raise ValueError(f"the best second-order fit is {residual:.3f} dB off")
     return gain, f0, q, residual
 
 
-def from_raw(path, plus="v(outp)", minus="v(outn)", input_plus="v(inp)", input_minus="v(inn)"):
-    plot = raw.last(path, ["frequency", plus, minus, input_plus, input_minus])
-    response = (plot[plus] - plot[minus]) / (plot[input_plus] - plot[input_minus])
-    return fit(plot["frequency"], response)
+def from_raw(path):
+    return fit(*differential_response(path))
 
 
 def main(argv):
-    gain, f0, q, residual = from_raw(argv[0])
-    print(f"corner_hz = {corner_hz(argv[0]):.6g}")
+    frequency, response = differential_response(argv[0])
+    gain, f0, q, residual = fit(frequency, response)
+    print(f"corner_hz = {minus_3db_hz(frequency, response):.6g}")
     print(f"gain_db = {20 * np.log10(abs(gain)):.4f}")
     print(f"f0_hz = {f0:.6g}")
     print(f"q = {q:.5f}")
