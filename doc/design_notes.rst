@@ -13,8 +13,9 @@ ss, -40 C, so a PMOS input pair has no room for a tail at any useful common mode
 comparator's preamplifier therefore take NMOS pairs, and vcm is 0.8 V (2/3 of vref), where an nfet_01v8 pair at
 ss_cold leaves about 0.13 V for its tail. vcm = 0.9 V would give the tail more room, but every switch on the virtual
 ground would then need an isolated p-well tied to its plate-side node in the drawn array. At 0.8 V every body stays
-at vss. A 60 um NMOS switch at 0.8 V measured 263 Ohm at ss_cold, 53 Ohm at tt and 34 Ohm at ff_hot (operating
-point with the kit's models), so NMOS switches alone carry the banks and the replica.
+at vss. A 60 um NMOS switch at 0.8 V measured 263 Ohm at ss_cold, 53 Ohm at tt and 34 Ohm at ff_hot, in a
+one-off operating-point deck on the kit's models that is not kept in the project, so NMOS switches alone carry the
+banks and the replica.
 
 The ladders are retapped around the new vcm in the ratio 1:3:3:5 of vref: vtp 1.1 V, vcm 0.8 V, vtn 0.5 V, and the
 same taps at half the impedance for vtp2 and vtn2. The ramp and the threshold are both 0.6 V, as in the first
