@@ -32,7 +32,7 @@ def clamp_code(units):
 class Engine:
     """The calibration engine's integer arithmetic, bit for bit."""
 
-    def __init__(self, n0_16=41, knom_16=2010, c_mid_16=807, n_lo=64, n_hi=250, timeout=255):
+    def __init__(self, n0_16=41, knom_16=1978, c_mid_16=798, n_lo=64, n_hi=250, timeout=255):
         self.n0_16, self.knom_16, self.c_mid_16 = n0_16, knom_16, c_mid_16
         self.n_lo, self.n_hi, self.timeout = n_lo, n_hi, timeout
 

@@ -2,8 +2,8 @@ Design notes
 ============
 
 Each entry records a design choice that departs from the plan, or a failure met during design with its cause and
-fix. Figures come from schematic simulations of the bench named in the entry, run with ``signoff sim`` at the
-corner named.
+fix. Figures come from simulations of the bench named in the entry, run with ``signoff sim`` at the corner named,
+on the schematic unless the entry names the extracted array.
 
 Common mode and transistor types
 --------------------------------
@@ -133,6 +133,61 @@ vcm dip after calibration
    gave the same offset, which ruled out the simulator's tolerance. The replica's drive switches now open after
    calibration (and, in the present circuit, during reset too). Their on-resistance is part of R_rep and is
    calibrated out with it.
+
+Drawn RC array
+--------------
+
+rc_array is drawn by layout/rc_array.py as three blocks side by side over a strip of met4 rails, one rail for each
+net that leaves a block. The resistor block holds the 742 res_high_po units in 11 rows of 68 inside a ring of
+shorted dummies. Each filter resistor is split into two halves placed point-symmetric about the array centre, with
+the odd unit of a 17-unit resistor in the centre row, and each replica string runs through both halves of the
+array. The capacitor block holds the 528 MIM units in 24 rows of 22 inside a ring of dummies. Every capacitor and
+every bank bit above bit 0 has its centroid at the array centre, and the four bit-0 units take the four centre
+places. The switch row (bank switches and shunts, replica switches, inverters and the NOR) hangs mirrored under the
+rail strip, below the capacitor block. Each row of units is wired by met2 and met4 tracks into met3 buses in a side
+channel. Magic extracts the kit's res_high_po_1p41 at w = 1.41 um and l = 9.01 um, and the MIM unit at 6.075 um
+square, as in the schematic.
+
+Magic's coupling across the MIM plates
+   A met4 track over a capacitor row couples about 1.3 fF to the bottom plate of every unit that it crosses,
+   capm between them notwithstanding. With the banks mixed within rows, a bit track picked up the other banks'
+   outputs in proportion to the row, not to the bit. Each bank bit now shares its rows only with replica units,
+   so a bit track reaches the bank's output through its own units and their mirror images alone.
+
+Bank bit rail beside an output rail
+   The first assembly put the c2p_b4 rail on the track next to the y2p rail for 150 um of the strip. The 14 fF
+   between them added 0.2 of a unit to bit 4, and the bank bench gave 0.19 LSB at the step from code 15 to 16 at
+   ff_hot. The bit rails now lie below a vss rail that spans the whole strip, and the worst step error fell to
+   0.011 to 0.016 LSB at the three corners.
+
+Q after extraction
+   With the drawn array the wiring adds 280 to 370 fF to each summing node of the filter, of which 98 fF lies
+   between v1n and v1p and 115 fF between v2n and v2p, in the capacitor block's channels and the rail strip. The
+   op-amps' lag rose with it, and the q bench gave Q errors up to +2.48 % at ff_hot, code 0, against +0.97 % on the schematic. A
+   third unit in each lead capacitor Cz brought the range to -1.85 to +0.38 % over the three corners (ideal
+   77.5 fF added to the schematic first gave -1.56 to +0.12 %). The threshold taps' decoupling gave up one unit
+   each (15 units, 1.16 pF) to keep the array at 528 units.
+
+Calibration constants after extraction
+   With the engine's constants from the schematic run, the cal bench on the extracted array at tt latched code 15
+   and landed at -2.15 %, against -1.12 % on the schematic. The wiring adds about 1 % to the filter's capacitance
+   (untrimmed corner -4.11 % against -3.01 % at code 16), and the replica's summing nodes balanced after 123.61
+   cycles instead of 125.61. The constants were set again, once, from that run and the q bench's AC at codes 13 to
+   17 at tt: KNOM_16 = 1978 and C_MID_16 = 798, with N0_16 = 41 unchanged.
+
+Contact pads in the switch row's channel
+   The switch row's met2 tracks lie 0.5 um apart. A via1 pad on one track and a via2 pad on the next came within
+   0.13 um, below the 0.14 um of met2.2, and Magic also asked 0.085 um of met2 around via2 in one direction
+   (via2.4a). Each cut now draws its own pads at the kit's enclosures, so a via1 keeps a 0.32 um met2 pad.
+
+Bottom-plate via beside capm
+   Magic grows via2 by 0.04 um before it checks its 0.1 um from capm (capm.8), and the first via2 on each bottom
+   plate's tab sat 0.1 um from capm. It now sits 0.14 um clear, which widens the tab and the column pitch to
+   7.82 um.
+
+Resistor channel pads
+   Two tracks of one net in neighbouring slots of the resistor channel put their via2 pads 0.05 um apart (met2.2 in
+   both decks). The channel fills met2 between pads of one net that lie less than 0.8 um apart.
 
 First circuit
 -------------

@@ -4,8 +4,9 @@ Design review
 The architecture was reviewed before design work by reviewers who had the specification and the plan only. Each
 finding below names the failing case, its severity, the fix taken into the design, and the test or run that covers
 it. Findings 11 to 15 come from a reading of the first transistor-level circuit against the plan, and findings 16
-to 18 from a review of the plan's second revision. Two more faults were found by the circuit's own benches and are
-listed after the table.
+to 18 from a review of the plan's second revision. More faults were found by the circuit's own benches and are
+listed after the table. The cal, thd, q, noise and stb benches simulate the extracted netlist of the drawn RC array,
+and a covering run on it is marked (extracted array).
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +30,7 @@ listed after the table.
        margin at code 0.
      - serious
      - Off plates are pulled to vss by a shunt NMOS. vcm carries gates only.
-     - Row pm_cm at codes 0 and 31 (``stb``), with vcm at the ladder's own impedance.
+     - Row pm_cm at codes 0 and 31 (``stb``, extracted array), with vcm at the ladder's own impedance.
    * - 3
      - A comparator already high at the first count edge gives N = 1, an overflow in the divider, and code 31 with
        done high and err low. An err path that skipped Latch left the replica on.
@@ -50,13 +51,13 @@ listed after the table.
      - A minimum-area resistor unit has 2.2 % sigma and gives 2.1 % of corner error at 3 sigma.
      - serious
      - The unit is 1.41 um by 9.01 um (about 0.55 % sigma).
-     - Row corner_mismatch (10 seeds at tt).
+     - Row corner_mismatch (10 seeds at tt, extracted array).
    * - 6
      - Kickback from a two-pair comparator lifts undecoupled 30 kOhm ladder taps by 55 to 105 mV, and the count
        runs 3 % long at ss_cold.
      - serious
      - Single-pair decision, threshold taps decoupled by 1.24 pF of MIM each.
-     - Comparator bench (``kick_mv``, run with signoff sim), the cal bench at ss_cold and ff_hot.
+     - Comparator bench (``kick_mv``, run with signoff sim), the cal bench at ss_cold and ff_hot (extracted array).
    * - 7
      - The replica op-amp's offset stays on the output after reset and also lowers the drive, so it counts twice.
      - moderate
@@ -93,7 +94,7 @@ listed after the table.
      - serious
      - Two capacitor units across each second-integrator input resistor give a phase lead of Cz / C(k), which
        scales with f0 as the lag does.
-     - Row q (``q``), a second-order fit of the AC response at codes 0, 16 and 31, every corner.
+     - Row q (``q``, extracted array), a second-order fit of the AC response at codes 0, 16 and 31, every corner.
        ``tests/test_qfit.py`` covers the fit.
    * - 13
      - On a fresh machine ``make test`` stopped at the missing Python modules, and ``make cal`` printed nothing until
@@ -122,7 +123,7 @@ listed after the table.
      - The drive switches open while the integrator is held in reset (a NOR of int_rst and the power-down), so the
        reset switch carries no current. The drive switches are 40 um NMOS, 0.4 kOhm at ss_cold, below 0.1 % of
        R_rep.
-     - Row corner at ss_cold (``cal``), the 10 seeds of ``make mismatch`` at ss_cold and ff_hot (results/mismatch.txt)
+     - Row corner at ss_cold (``cal``, extracted array), the 10 seeds of ``make mismatch`` at ss_cold and ff_hot (results/mismatch.txt)
        and ``make crossings``. The model's trip term is part of the model bench, which is not built yet.
    * - 17
      - The model's corner 1 / (2 pi R C) leaves out the drop from finite loop bandwidth and reads 3 to 4 % high.
@@ -135,7 +136,7 @@ listed after the table.
        bit's plate at vss and clamps the virtual ground.
      - serious
      - Not applicable: vcm is 0.8 V and every switch body is at vss, so no isolated well is used.
-     - Rows startup, corner and pm_cm, pm_dm at codes 0 and 31 (``cal``, ``stb``).
+     - Rows startup, corner and pm_cm, pm_dm at codes 0 and 31 (``cal``, ``stb``, extracted array).
 
 Found in simulation
 -------------------
@@ -162,3 +163,14 @@ Found in simulation
      - The op-amp has separate drive and CMFB-sense pins, joined in the analog top. The stb bench breaks every loop
        between the drive pin and that joint, and fails when no unity crossing is found.
      - Rows pm_dm and pm_cm (``stb``), ``tests/test_stb.py``.
+   * - A bank-bit rail laid beside an output rail in the drawn array's rail strip adds its coupling to that bit's
+       weight. The first assembly gave 0.19 LSB at the step from code 15 to 16.
+     - moderate
+     - The bit rails lie below a vss rail that spans the strip, away from the filter's nets.
+     - Row bank_dnl (``bank`` on the extracted array alone, every corner). The planted fault
+       ``tests/faults/bank_unit_unconnected.patch`` leaves one bit-4 unit unconnected and is caught by lvs.
+   * - The drawn array's wiring adds 280 to 370 fF at each summing node. The op-amps' lag grows with it, and Q rose
+       to +2.48 % from 0.707 at ff_hot, code 0.
+     - serious
+     - A third unit in each lead capacitor across R2.
+     - Row q (``q``, extracted array), every corner.

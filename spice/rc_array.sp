@@ -14,8 +14,8 @@ xtl1 vref vtp2 vss r2      $ same ratios at half the impedance, so the summing s
 xtl2 vtp2 vmid2 vss r6
 xtl3 vmid2 vtn2 vss r6
 xtl4 vtn2 vss vss r10
-xtdp vtp2 vss c16          $ 1.24 pf holds the tap through comparator kickback
-xtdn vtn2 vss c16
+xtdp vtp2 vss c15          $ 1.16 pf holds the tap through comparator kickback
+xtdn vtn2 vss c15
 
 * first integrator, lossy
 xrinp inp v1n vss r17      $ rin equals r3 for 0 db
@@ -28,12 +28,12 @@ xc1p y1p v1n vss g4 g3 g2 g1 g0 gb4 gb3 gb2 gb1 gb0 cbank
 xc1n y1n v1p vss g4 g3 g2 g1 g0 gb4 gb3 gb2 gb1 gb0 cbank
 
 * second integrator
-* The two units across each r2 give a phase lead that scales with 1 / C(k), as the op-amps' lag scales with f0, so it
-* holds Q at every code.
+* The three units across each r2 give a phase lead that scales with 1 / C(k), as the op-amps' lag scales with f0, so
+* it holds Q at every code. The third unit pays for the lag that the drawn array's wiring adds at the summing nodes.
 xr2p y1p v2n vss r17
 xr2n y1n v2p vss r17
-xczp y1p v2n c2
-xczn y1n v2p c2
+xczp y1p v2n c3
+xczn y1n v2p c3
 xc2p y2p v2n vss g4 g3 g2 g1 g0 gb4 gb3 gb2 gb1 gb0 cbank
 xc2n y2n v2p vss g4 g3 g2 g1 g0 gb4 gb3 gb2 gb1 gb0 cbank
 
@@ -66,23 +66,12 @@ xi1a code1 gb1 vdd vss inv
 xi1b gb1 g1 vdd vss inv
 xi0a code0 gb0 vdd vss inv
 xi0b gb0 g0 vdd vss inv
-xira int_rst rstb vdd vss inv
+* the replica stays in reset while it is powered down, so no plate of c_rep is left floating
+xirn int_rst pd3 rstb vdd vss nor2
 xirb rstb rst vdd vss inv
 xipd cal_en pd3 vdd vss inv
 xien pd3 rst en3 vdd vss nor2
 
-* wire load estimate
-cw1 v1p vss 5f
-cw2 v1n vss 5f
-cw3 v2p vss 5f
-cw4 v2n vss 5f
-cw5 v3p vss 5f
-cw6 v3n vss 5f
-cw7 cmpa vss 3f
-cw8 cmpb vss 3f
-cw9 vcm vss 10f
-cw10 v3pr vss 5f
-cw11 v3nr vss 5f
 .ends rc_array
 
 .subckt runit a b sub
@@ -154,6 +143,11 @@ x1 t b cunit
 x2 t b cunit
 .ends c2
 
+.subckt c3 t b
+x1 t b c2
+x2 t b cunit
+.ends c3
+
 .subckt c4 t b
 x1 t b c2
 x2 t b c2
@@ -163,6 +157,12 @@ x2 t b c2
 x1 t b c4
 x2 t b c4
 .ends c8
+
+.subckt c15 t b
+x1 t b c8
+x2 t b c4
+x3 t b c3
+.ends c15
 
 .subckt c16 t b
 x1 t b c8

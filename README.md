@@ -88,11 +88,31 @@ already high at the end of the settle time, and no decision within 255 cycles se
 replica's drive switches are open while its integrator is held in reset, so the ramp starts from zero with no head
 start from the reset switch.
 
-The three constants in `rtl/cal_pkg.sv` were set once from the cal bench at tt and are never changed per corner.
-K = N_nom - N0 is the replica's trip time at tt in cycles (125.61, from the crossing of the comparator inputs). N0
-is the engine's fixed latency of two edges, the 0.08 cycle delay from the clock edge to the opening of the reset
-switches, and half a cycle for the mean wait for the comparator's deciding edge (2.56 in all). C_mid is the number
-of capacitor units that puts the corner at 1.00 MHz at tt (50.44, from the AC of codes 13 to 17).
+The three constants in `rtl/cal_pkg.sv` were set once from the cal bench at tt on the extracted array and are never
+changed per corner. K = N_nom - N0 is the replica's trip time at tt in cycles (123.61, from the crossing of the
+comparator inputs). N0 is the engine's fixed latency of two edges, the 0.08 cycle delay from the clock edge to the
+opening of the reset switches, and half a cycle for the mean wait for the comparator's deciding edge (2.56 in all).
+C_mid is the number of capacitor units that puts the corner at 1.00 MHz at tt (49.88, from the AC of codes 13 to 17
+in the q bench). On the schematic array the same run gave K = 125.61 and C_mid = 50.44. The replica's reset is
+held while it is powered down, so no plate of C_rep floats after calibration.
+
+## RC array layout
+
+![rc_array](doc/rc_array.png)
+
+The RC array (rc_array) is drawn by `layout/rc_array.py`, a klayout.db script that writes build/gds/rc_array.gds
+(`make layout`). The resistor block (left) holds the 742 res_high_po units of 1.41 um by 9.01 um in 11 rows of 68,
+inside a ring of shorted dummies tied to vss. Each filter resistor is split into two point-symmetric halves about
+the array centre, and each replica string runs through both halves. The capacitor block (right) holds the 528 MIM
+units of 6.075 um square in a common-centroid array inside a ring of dummies, and every capacitor and bank bit
+above bit 0 has its centroid at the array centre. The switch row (bank switches and shunts, replica switches and
+the gate drivers) lies mirrored under the strip of met4 rails that joins the blocks. Every port is labelled on its
+rail. The drawn array measures 378.6 um by 239.6 um (0.091 mm2, the lvs figure of CI), and the picture is made from
+the GDS by `make layout-png`.
+
+Magic's C-only extraction of the drawn array replaces the schematic array in the cal, thd, q, noise and stb benches.
+The bank bench runs on the extracted array alone and measures the integrating capacitance of each of the four banks
+at all 32 codes.
 
 ## Ports
 
@@ -119,10 +139,13 @@ and reads cmp. In the benches it runs in ngspice through d_cosim on Icarus.
     make test       # Python packages, pytest, signoff run on every configuration in signoff/, and the open items
     make mismatch   # the cal bench's 10 fixed seeds at ss_cold and ff_hot, recorded in results/mismatch.txt
     make crossings  # block and cal benches at the crossings, recorded in results/crossings.txt
+    make schematic  # the filter's benches on the schematic array at the three corners, recorded in results/schematic.txt
+    make layout     # the drawn RC array, build/gds/rc_array.gds
 
-These need the machine's EDA tools on the PATH: ngspice with XSPICE d_cosim, Icarus Verilog, Yosys, and `signoff`,
-the project's sign-off command. The sky130A kit is read from `$PDK_ROOT`. Python 3.11 runs the analysis scripts and
-tests, and every target above first installs the pinned numpy, scipy and pytest of requirements.txt from PyPI.
+These need the machine's EDA tools on the PATH: ngspice with XSPICE d_cosim, Icarus Verilog, Yosys, Magic, Netgen,
+KLayout, and `signoff`, the project's sign-off command. The sky130A kit is read from `$PDK_ROOT`. Python 3.11 runs
+the analysis scripts, the layout script and the tests, and every target above first installs the pinned numpy,
+scipy, pytest and klayout of requirements.txt from PyPI.
 `make cal` takes about 3 minutes.
 
 `signoff` judges every row of the specification at every corner, and its last line is the verdict. Only a last line
@@ -134,14 +157,15 @@ prints.
 | Folder | Contents |
 |---|---|
 | spice | opamp, rc_array, comparator and bias cells, and the replica and biquad levels above them |
+| layout | the drawing script of the RC array |
 | rtl | calibration engine and its design constants |
 | tb | engine testbench for Icarus |
 | benches | ngspice decks (thd, noise, stb, q and block benches), the engine's co-simulation wrapper, and the crossings configuration |
 | biquad | Python: the cal bench, raw-file reader, THD, Q-fit and loop-gain analysis, calibration model |
 | tests | pytest tests, and planted faults in tests/faults |
 | signoff | sign-off configurations, the project's copies of the locked limits, and the open items |
-| results | recorded output of the mismatch and crossing runs |
-| doc | design review findings and design notes |
+| results | recorded output of the mismatch, crossing and schematic runs |
+| doc | design review findings, design notes and the picture of the drawn array |
 
 ## CI
 
