@@ -175,6 +175,14 @@ Calibration constants after extraction
    cycles instead of 125.61. The constants were set again, once, from that run and the q bench's AC at codes 13 to
    17 at tt: KNOM_16 = 1978 and C_MID_16 = 798, with N0_16 = 41 unchanged.
 
+Replica plates floating after power-down
+   On the extracted array the cal bench at ff_hot failed its check that both passes saw one circuit. Pass 1 ended
+   with 12.83 uV of output offset against 0.00 uV in pass 2, still falling slowly 5 us after calibration. After
+   power-down the replica's reset and drive switches were both open, so the top plates of C_rep floated and drifted,
+   and the drawn array couples them unequally to the two halves of the filter (v3p to y1p 16.7 fF, to y1n 8.4 fF).
+   The replica's reset is now held while it is powered down (rst is int_rst or pd3, from a NOR and an inverter), so
+   every plate of C_rep sits at a driven node after calibration. The same bench at ff_hot then passed, at +0.86 %.
+
 Contact pads in the switch row's channel
    The switch row's met2 tracks lie 0.5 um apart. A via1 pad on one track and a via2 pad on the next came within
    0.13 um, below the 0.14 um of met2.2, and Magic also asked 0.085 um of met2 around via2 in one direction

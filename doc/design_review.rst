@@ -174,3 +174,10 @@ Found in simulation
      - serious
      - A third unit in each lead capacitor across R2.
      - Row q (``q``, extracted array), every corner.
+   * - After power-down both switches of the replica were open, so the plates of C_rep floated and drifted, and the
+       drawn array couples them unequally to the two halves of the filter. The output offset kept moving for
+       microseconds after calibration (12.8 uV at the end of the cal bench at ff_hot).
+     - moderate
+     - The replica's reset is held while it is powered down.
+     - The cal bench's check that pass 1 and pass 2 give one output offset within 10 uV, every corner and seed
+       (extracted array).

@@ -22,46 +22,56 @@ ibias ──► bias mirrors ──► op-amps 1, 2, 3
 Every transistor is the kit's nfet_01v8 or pfet_01v8. The op-amps and the comparator's preamplifier have NMOS input
 pairs at a common mode of 0.8 V (2/3 of vref), because the kit's pfet_01v8 needs 1.0 to 1.2 V of source-gate
 voltage at ss and -40 C and leaves a PMOS pair no room for a tail. The capacitor banks and the replica's switches
-are NMOS alone, on the virtual ground at 0.8 V, with their bodies at vss. Two capacitor units across each
+are NMOS alone, on the virtual ground at 0.8 V, with their bodies at vss. Three capacitor units across each
 second-integrator input resistor give a phase lead that holds Q against the op-amps' finite loop bandwidth at every
 code. The design notes give the reasons for these and the other departures from the plan.
 
 ## Results
 
-Every figure below is from the schematic: the RC array is not drawn yet. Each comes from the `signoff run` of CI on
-a clean clone of the committed sources (the run whose wall time is given under CI), with the bench in the last
-column, and `signoff sim signoff/biquad.toml BENCH --corner CORNER` prints the same. Corners are tt (1.8 V, 27 C),
-ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors
-low).
+The extracted columns come from the `signoff run` of CI on a clean clone of the committed sources (the run whose
+wall time is given under CI), where the cal, thd, q, noise and stb benches simulate Magic's C-only extraction of the
+drawn RC array with the other cells as schematics. The schematic columns come from `make schematic`, the same
+benches on the schematic array with the same sources, recorded in results/schematic.txt. The engine's constants
+were set from the extracted array at tt, and the third unit of each lead capacitor pays for the extracted array's
+wiring, so the schematic columns show the schematic array away from the design point (Q and the ff_hot corner
+miss there). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot
+(ff, 1.9 V, 85 C, resistors and capacitors low).
+
+| Figure | Limit | tt, extracted | ss_cold, extracted | ff_hot, extracted | tt, schematic | ss_cold, schematic | ff_hot, schematic | Bench |
+|---|---|---|---|---|---|---|---|---|
+| Corner error after calibration | within ±4 % | -0.23 % | +0.33 % | +0.86 % | +1.52 % | +0.04 % | +2.33 % | cal |
+| Corner error after calibration, 10 fixed-seed mismatch samples | within ±4 % | -0.54 to -0.04 % | not run | not run | +1.23 to +2.08 % | -0.25 to +0.60 % | +2.03 to +4.49 % | cal |
+| Corner error before trim (code 16) | reported | -4.11 % | -24.43 % | +25.78 % | -4.21 % | -24.45 % | +25.55 % | cal |
+| Code latched after reset release | 10 us | 4.89 us | 5.92 us | 3.99 us | 4.96 us | 5.99 us | 4.05 us | cal |
+| Power after calibration | 4.5 mW at tt | 3.01 mW | | | 3.01 mW | 2.97 mW | 3.07 mW | cal |
+| THD, 0.8 Vpp differential, 100 kHz, worst of codes 0, 16, 31 | -55 dBc | -117.4 dBc | -116.5 dBc | -117.5 dBc | -117.7 dBc | -116.8 dBc | -117.7 dBc | thd |
+| Output noise, 1 kHz to 1 MHz, worst of codes 0, 16, 31 | 200 uVrms | 98.5 uVrms | 88.6 uVrms | 104.5 uVrms | 98.2 uVrms | 88.2 uVrms | 104.1 uVrms | noise |
+| Phase margin, differential, worst op-amp at codes 0 and 31 | 55 deg | 76.2 deg | 85.3 deg | 63.9 deg | 80.3 deg | 90.0 deg | 72.5 deg | stb |
+| Phase margin, common mode, worst op-amp at codes 0 and 31 | 45 deg | 60.1 deg | 61.7 deg | 55.9 deg | 60.5 deg | 61.5 deg | 56.6 deg | stb |
+| Q from 0.707, range over codes 0, 16 and 31 (project's own row) | within ±2 % | -0.93 to -0.73 % | -1.85 to -1.28 % | -0.07 to +0.38 % | -2.07 to -1.34 % | -2.80 to -1.77 % | -1.03 to -0.81 % | q |
+| Output common mode from vcm after a start with every op-amp output at vss (project's own row) | 50 mV | 1.4 mV | 2.8 mV | 0.1 mV | 1.4 mV | 2.8 mV | 0.1 mV | cal |
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Corner error after calibration | within ±4 % | -1.12 % | -0.82 % | +0.26 % | cal |
-| Corner error after calibration, 10 fixed-seed mismatch samples | within ±4 % | -1.38 to +1.33 % | -1.06 to -0.32 % | +0.01 to +2.28 % | cal |
-| Corner error before trim (code 16) | reported | -3.01 % | -23.5 % | +27.1 % | cal |
-| Latched code | | 15 | 4 | 30 | cal |
-| Code latched after reset release | 10 us | 4.96 us | 5.99 us | 4.05 us | cal |
-| Power after calibration | 4.5 mW at tt | 3.01 mW | 2.97 mW | 3.07 mW | cal |
-| THD, 0.8 Vpp differential, 100 kHz, worst of codes 0, 16, 31 | -55 dBc | -117.7 dBc | -116.8 dBc | -117.7 dBc | thd |
-| Output noise, 1 kHz to 1 MHz, worst of codes 0, 16, 31 | 200 uVrms | 98.6 uVrms | 88.7 uVrms | 104.4 uVrms | noise |
-| Phase margin, differential, worst op-amp at codes 0 and 31 | 55 deg | 80.4 deg | 90.2 deg | 72.5 deg | stb |
-| Phase margin, common mode, worst op-amp at codes 0 and 31 | 45 deg | 60.3 deg | 61.2 deg | 56.4 deg | stb |
-| Q from 0.707, range over codes 0, 16 and 31 (project's own row) | within ±2 % | -0.29 to -0.11 % | -0.87 to -0.73 % | +0.24 to +0.97 % | q |
-| Output common mode from vcm after a start with every op-amp output at vss (project's own row) | 50 mV | 1.4 mV | 2.8 mV | 0.1 mV | cal |
+| Largest code-step error of the four banks, extracted array alone | 0.5 LSB | 0.013 LSB | 0.011 LSB | 0.016 LSB | bank |
+| Drawn array area (lvs) | | 90,718 um2 | | | lvs |
 | Engine testbench failures | 0 | 0 | | | logic |
 
-The mismatch samples at tt are the locked row of CI. Those at ss_cold and ff_hot come from `make mismatch`, whose
-output is recorded in results/mismatch.txt. The typical corner is the calibration point: the engine's constants
-were set from the tt run of the cal bench, and its error there is the code step's rounding. The model, flow and
-layout rows are still open, and `signoff/pending` lists them. The poly resistor model of the kit has its voltage
+The mismatch samples at tt are the locked row of CI, on the extracted array. `make schematic` also ran 10 samples
+at ss_cold and ff_hot on the schematic array. Samples at ss_cold and ff_hot were not run on the extracted array. results/mismatch.txt keeps
+the earlier `make mismatch` record, made on the schematic array before the array was drawn (commit eca67dd).
+The power row is judged at tt only. The typical corner is the calibration point, and its error there is the code
+step's rounding. The model and flow
+rows are still open, and `signoff/pending` lists them. The poly resistor model of the kit has its voltage
 coefficient commented out, so the THD figures contain no resistor nonlinearity, and ngspice's devices are silent in
 transient, so the noise figure is the .noise result of the filter with the engine held at a fixed code.
 
 ### Crossings
 
-`make crossings` runs the op-amp, comparator, bias and cal benches once on the schematic at corners that cross the
-specification's ranges, and the cal bench once with rst_n released 0.2 us into the 1 us supply ramp. Its output is
-recorded in results/crossings.txt.
+`make crossings` runs the op-amp, comparator, bias and cal benches once at corners that cross the specification's
+ranges, and the cal bench once with rst_n released 0.2 us into the 1 us supply ramp. The record in
+results/crossings.txt was made on the schematic array before the array was drawn (commit eca67dd), with the
+engine constants and the two-unit lead capacitors of that time, and has not been run again on the extracted array.
 
 | Crossing | Process, supply, temperature, passives | Code | Corner error after calibration |
 |---|---|---|---|
@@ -146,7 +156,7 @@ These need the machine's EDA tools on the PATH: ngspice with XSPICE d_cosim, Ica
 KLayout, and `signoff`, the project's sign-off command. The sky130A kit is read from `$PDK_ROOT`. Python 3.11 runs
 the analysis scripts, the layout script and the tests, and every target above first installs the pinned numpy,
 scipy, pytest and klayout of requirements.txt from PyPI.
-`make cal` takes about 3 minutes.
+`make cal` takes about 18 minutes on the extracted array, most of it in the supply-ramp transient.
 
 `signoff` judges every row of the specification at every corner, and its last line is the verdict. Only a last line
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI
@@ -170,6 +180,6 @@ prints.
 ## CI
 
 `.ci/run` installs make if it is missing, checks for the machine's tools and runs `make test`, which builds the
-engine from source, and prints its wall time at the end. A whole run on a clean clone, with an empty HOME, took
-432 s on 8 cores, of which `signoff run` took about 425 s. The cal bench is the longest part: 13 whole-circuit
-transients of about 3 minutes each.
+engine and the drawn array from source, and prints its wall time at the end. A whole run on a clean clone, with an
+empty HOME, took 3356 s on 8 cores while `make schematic` shared the machine for its first minutes. The cal bench is
+the longest part: 13 whole-circuit transients on the extracted array of about 17 to 20 minutes each.
