@@ -16,7 +16,7 @@ build: build/cal_engine.vvp layout
 
 layout: build/gds/rc_array.gds
 
-build/gds/rc_array.gds: $(wildcard layout/*.py) deps
+build/gds/rc_array.gds: $(wildcard layout/*.py) | deps
 	$(PYTHON) layout/rc_array.py $@
 
 # the committed picture of the array, remade from the script

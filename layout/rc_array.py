@@ -231,15 +231,9 @@ def channel(tracks):
         low, high = spans.get(net, (y, y))
         spans[net] = (min(low, y), max(high, y))
     columns = {net: 0.5 + index for index, net in enumerate(RES_NETS)}
-    x, ends = columns[RES_NETS[-1]], []
-    for net in sorted((net for net in spans if net not in RES_NETS + VIRTUAL), key=lambda net: spans[net][0]):
-        for index, end in enumerate(ends):
-            if end + 1.0 < spans[net][0]:
-                break
-        else:
-            index = len(ends)
-            ends.append(0)
-        ends[index] = spans[net][1]
+    x = columns[RES_NETS[-1]]
+    inner = [(*spans[net], net) for net in spans if net not in RES_NETS + VIRTUAL]
+    for net, index in pack(inner, 1.0)[0].items():
         columns[net] = round(x + 0.8 * (index + 1), 3)
     x = max(columns.values()) + 1.0
     for index, net in enumerate(VIRTUAL):
