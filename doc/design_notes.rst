@@ -164,8 +164,9 @@ Q after extraction
    With the drawn array the wiring adds 280 to 370 fF to each summing node of the filter, of which 98 fF lies
    between v1n and v1p and 115 fF between v2n and v2p, in the capacitor block's channels and the rail strip. The
    op-amps' lag rose with it, and the q bench gave Q errors up to +2.48 % at ff_hot, code 0, against +0.97 % on the schematic. A
-   third unit in each lead capacitor Cz brought the range to -1.85 to +0.38 % over the three corners (ideal
-   77.5 fF added to the schematic first gave -1.56 to +0.12 %). The threshold taps' decoupling gave up one unit
+   third unit in each lead capacitor Cz brought the range to -1.85 to +0.38 % over the three corners (an ideal
+   77.5 fF across each R2, added beside the extracted array in a copy of the sources, first gave -1.56 to
+   +0.12 %). The threshold taps' decoupling gave up one unit
    each (15 units, 1.16 pF) to keep the array at 528 units.
 
 Calibration constants after extraction
