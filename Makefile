@@ -3,12 +3,18 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ss_cold_rc_typical,ff_hot_1v7,ss_hot_rc_low,ff_cold_rc_high,tt_cold_rc_low
-MISMATCH_RUN := signoff sim signoff/biquad.toml cal --corner ss_cold,ff_hot --samples 10 -j 6 --out build/mismatch
-CROSSING_RUN := signoff sim benches/crossings.toml opamp comparator bias cal --corner $(CROSSINGS) --samples 0 --out build/crossings
+MISMATCH_RUN := signoff sim signoff/biquad.toml cal --corner ss_cold,ff_hot --samples 10 -j 4 --out build/mismatch
+CROSSING_RUN := signoff sim benches/crossings.toml opamp comparator bias cal --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
 EARLY_RUN := signoff sim benches/crossings.toml cal_early --corner tt --samples 0 --out build/crossings_early
+# each sample's latched code and corner, which the summary gives only as a range
+SAMPLE_FIGURES = for log in $$(ls -v $(1)/spec/cal/*/command.log); do echo "$$(basename $$(dirname $$log)): $$(grep -E '^(code|corner_err_pct) = ' $$log | tr '\n' ' ')"; done
+YIELD_RUN := signoff sim benches/yield.toml model_inputs --corner tt,ss_cold,ff_hot --samples 10 -j 4 --out build/yield
+YIELD_SWEEP := $(PYTHON) -m biquad.yieldsweep build/yield
 SCHEMATIC_RUN := signoff sim signoff/biquad.toml cal thd q noise stb --corner tt,ss_cold,ff_hot --schematic -j 6 --out build/schematic
+RESPONSE_RUN := signoff sim signoff/biquad.toml model --corner tt --samples 0 --out build/response
+SPECTRA_RUN := signoff sim signoff/biquad.toml thd noise --corner tt --samples 0 -j 2 --out build/spectra
 
-.PHONY: all build deps layout layout-png cal logic test pytest signoff pending mismatch crossings schematic clean
+.PHONY: all build deps layout layout-png cal logic flow test pytest signoff pending mismatch crossings schematic spectra response datasheet yield clean
 
 all: build
 
@@ -35,7 +41,11 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 logic: build/cal_engine_tb.vvp
-	vvp -n $<
+	$(PYTHON) -m biquad.vectors build/engine_vectors.txt
+	vvp -n $< +vectors=build/engine_vectors.txt
+
+flow:
+	$(PYTHON) flow/run.py build/flow
 
 # signoff prints a bench's figures only when it ends, so the bench's own log is followed while it runs
 CAL_LOG := build/cal/spec/cal/tt/command.log
@@ -60,15 +70,38 @@ test: pytest signoff pending
 # records outside CI, failures included
 mismatch: build deps
 	mkdir -p results
-	{ echo "\$$ $(MISMATCH_RUN)"; $(MISMATCH_RUN); } 2>&1 | tee results/mismatch.txt
+	{ echo "\$$ $(MISMATCH_RUN)"; $(MISMATCH_RUN); echo "per sample:"; $(call SAMPLE_FIGURES,build/mismatch); } 2>&1 | tee results/mismatch.txt
 
 crossings: build deps
 	mkdir -p results
 	{ echo "\$$ $(CROSSING_RUN)"; $(CROSSING_RUN); echo "\$$ $(EARLY_RUN)"; $(EARLY_RUN); } 2>&1 | tee results/crossings.txt
 
+yield: build deps
+	mkdir -p results
+	{ echo "\$$ $(YIELD_RUN)"; $(YIELD_RUN); echo "\$$ $(YIELD_SWEEP)"; $(YIELD_SWEEP); } 2>&1 | tee results/yield.txt
+
 schematic: build deps
 	mkdir -p results
 	{ echo "\$$ $(SCHEMATIC_RUN)"; $(SCHEMATIC_RUN); } 2>&1 | tee results/schematic.txt
+
+# the log sits beside the run folder, because signoff empties that folder first
+spectra: build deps
+	mkdir -p results
+	{ echo "\$$ $(SPECTRA_RUN)"; $(SPECTRA_RUN); } 2>&1 | tee build/spectra.log
+	$(PYTHON) -m biquad.spectra build/spectra.log results
+
+# the filter's AC at every code, as the model bench simulates it
+response: build deps
+	mkdir -p results
+	$(RESPONSE_RUN) 2>&1 | tee build/response.log
+	{ echo "# $$ $(RESPONSE_RUN) (rc_array extracted from its layout)"; cat build/response/spec/model/tt/ac_codes.csv; } > results/ac_tt.csv
+
+# the datasheet's plots, from the committed records alone
+datasheet: layout-png deps
+	$(PYTHON) -m biquad.plots ac results/ac_tt.csv doc/ac_response.png
+	$(PYTHON) -m biquad.plots corner results/mismatch.txt doc/calibrated_corner.png --nominal results/crossings.txt
+	$(PYTHON) -m biquad.plots thd results/thd_spectrum.csv doc/thd_spectrum.png
+	$(PYTHON) -m biquad.plots noise results/noise_spectrum.csv doc/noise_spectrum.png
 
 clean:
 	rm -rf build

@@ -14,6 +14,7 @@ rin inn_src inn 100
 .noise v(outp,outn) vip dec 50 1k 1meg
 .control
 run
+write noise_spectrum.raw noise1.onoise_spectrum
 setplot noise2
 let noise_uvrms = onoise_total * 1e6
 print noise_uvrms

@@ -14,7 +14,10 @@ Vref1 vref1 0 {vref}
 Vsrcp srcp 0 0.8
 Vsrcn srcn 0 0.8
 Vvg vg 0 0.8
-X1 vdd1 0 inp inn xp xn yp yn vcm1 ib1 pd1 opamp
+X1 vdd1 0 inpg inng xp xn yp yn vcm1 ib1 pd1 opamp
+* gate current probes, for the input admittance
+Vgp inp inpg 0
+Vgn inn inng 0
 * probes
 Vtp yp xp dc 0 ac 1
 Vtn yn xn dc 0 ac 1 180
@@ -160,6 +163,12 @@ let tdm0 = real(ac2.tdm[0])
 let tcm0 = real(tcm[0])
 * gain-bandwidth at 1 MHz (point 200 of the grid), which sets the filter's Q error
 let gbw_mhz = mA[200]*fr[200]/1e6
+let pA = 180/pi*cph(ac1.adm)
+let adm_phase_deg = pA[200]
+* input admittance of one side against half the differential input, at 1 MHz
+let yin = (ac1.i(vgp) - ac1.i(vgn))/(ac1.v(inp) - ac1.v(inn))
+let cin_ff = imag(yin[200])/(2*pi*fr[200])*1e15
+let gin_us = real(yin[200])*1e6
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_dm_deg = $&pm_dm_deg"
 echo "pm_cm_deg = $&pm_cm_deg"
@@ -168,6 +177,9 @@ echo "fc_cm_mhz = $&fc_cm_mhz"
 echo "tdm_dc = $&tdm0"
 echo "tcm_dc = $&tcm0"
 echo "gbw_mhz = $&gbw_mhz"
+echo "adm_phase_deg = $&adm_phase_deg"
+echo "cin_ff = $&cin_ff"
+echo "gin_us = $&gin_us"
 
 * noise (x2, unity gain: output noise = input noise)
 noise v(a2,b2) vn2 dec 20 1k 1Meg

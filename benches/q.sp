@@ -10,6 +10,8 @@ vin inn_src 0 dc {2*vref/3} ac 0.5 180
 rip inp_src inp 100
 rin inn_src inn 100
 
+* KLU solves the extracted array about twice as fast as the default solver
+.options klu
 .control
 ac dec 100 1k 10meg
 write q.raw v(outp) v(outn) v(inp) v(inn)

@@ -32,6 +32,8 @@ vt3n d3n y3n dc 0 ac 0
 it3p 0 d3p dc 0 ac 0
 it3n 0 d3n dc 0 ac 0
 
+* KLU solves the extracted array about twice as fast as the default solver
+.options klu
 .control
 set appendwrite
 shell rm -f stb.raw

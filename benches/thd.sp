@@ -11,6 +11,8 @@ rip inp_src inp 100
 rin inn_src inn 100
 
 .tran 5n 30u 0 5n
+* KLU solves the extracted array about twice as fast as the default solver
+.options klu
 .control
 run
 linearize v(outp) v(outn)

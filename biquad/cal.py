@@ -134,9 +134,12 @@ def pass_two(vdd, code):
     ])
 
 
-def run(folder, name, text):
+def run(folder, name, text, title="cal", klu=True):
     deck = Path(folder) / f"{name}.sp"
-    deck.write_text(f"* cal {name}\n{text}\n.end\n")
+    # KLU solves the extracted array's matrix about twice as fast as the default solver, with the same figures, but
+    # it breaks .noise
+    solver = ".options klu\n" if klu else ""
+    deck.write_text(f"* {title} {name}\n{text}\n{solver}.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (Path(folder) / f"{name}.log").write_text(log)

@@ -1,13 +1,28 @@
-"""Calibration arithmetic of the biquad: predistortion, the engine's integer code, and the filter corner."""
+"""Model of the calibrated biquad: the filter's corner at every code, the replica's count, the engine's code and the noise."""
 
 import math
+from dataclasses import dataclass, replace
 
-UNIT_OHMS = 40e3 / 17
-UNIT_FARADS = 77.5e-15
+import numpy as np
+from scipy import integrate, optimize
+
+BOLTZMANN = 1.380649e-23
+CLOCK_HZ = 32e6
+TARGET_HZ = 1e6
+SIGNAL_RMS_V = 0.8 / (2 * math.sqrt(2))
+NOISE_BAND_HZ = (1e3, 1e6)
+
 R_UNITS = 17
+RQ_UNITS = 12
 FIXED_UNITS = 36
+LEAD_UNITS = 3
 CODES = 32
 RESET_CODE = 16
+SYNC_EDGES = 2
+
+# unit values of the plan, for the worked cases
+UNIT_OHMS = 40e3 / 17
+UNIT_FARADS = 77.5e-15
 
 
 def predistorted_frequency(ideal_hz, error_pct):
@@ -20,13 +35,196 @@ def units_for_error(c_mid_units, error_pct):
     return c_mid_units * (100 + error_pct) / 100
 
 
-def corner_hz(units, rc_scale=1.0):
+def ideal_corner_hz(units, rc_scale=1.0):
     """f0 = 1 / (2 pi R C) of the Tow-Thomas with equal R and C, at a relative RC of rc_scale."""
     return 1 / (2 * math.pi * R_UNITS * UNIT_OHMS * units * UNIT_FARADS * rc_scale)
 
 
 def clamp_code(units):
     return min(max(units - FIXED_UNITS, 0), CODES - 1)
+
+
+@dataclass(frozen=True)
+class OpAmp:
+    """Differential gain A(f) = A0 / ((1 + j f / p1) (1 + j f / p2)), input admittance and input noise."""
+
+    dc_gain: float
+    pole1_hz: float
+    pole2_hz: float
+    input_farads: float = 0.0
+    input_siemens: float = 0.0
+    offset_v: float = 0.0
+    noise_white: float = 0.0
+    noise_corner_hz: float = 0.0
+
+    @classmethod
+    def from_bench(cls, gain_db, gbw_hz, phase_deg, at_hz=1e6, **rest):
+        """Two poles that give the bench's dc gain, and its gain and phase at at_hz."""
+        dc_gain = 10 ** (gain_db / 20)
+        lag = math.radians(-phase_deg)
+        if not 0 < lag < math.pi:
+            raise ValueError(f"phase {phase_deg} deg at {at_hz:g} Hz is not that of a two-pole amplifier")
+
+        def gain_error(log_pole1):
+            pole1 = math.exp(log_pole1)
+            pole2 = at_hz / math.tan(max(lag - math.atan(at_hz / pole1), 1e-9))
+            return math.log(abs(dc_gain / ((1 + 1j * at_hz / pole1) * (1 + 1j * at_hz / pole2))) * at_hz / gbw_hz)
+
+        log_pole1 = optimize.brentq(gain_error, math.log(at_hz / dc_gain / 100), math.log(at_hz * 0.999))
+        pole1 = math.exp(log_pole1)
+        pole2 = at_hz / math.tan(max(lag - math.atan(at_hz / pole1), 1e-9))
+        return cls(dc_gain, pole1, pole2, **rest)
+
+    def gain(self, frequency):
+        frequency = np.asarray(frequency, dtype=float)
+        return self.dc_gain / ((1 + 1j * frequency / self.pole1_hz) * (1 + 1j * frequency / self.pole2_hz))
+
+    def input_admittance(self, frequency):
+        return self.input_siemens + 2j * np.pi * np.asarray(frequency, dtype=float) * self.input_farads
+
+    def noise_density(self, frequency):
+        """Input noise in V/sqrt(Hz): white floor with a 1/f corner."""
+        return self.noise_white * np.sqrt(1 + self.noise_corner_hz / np.asarray(frequency, dtype=float))
+
+    @staticmethod
+    def noise_terms(density_low, low_hz, density_high, high_hz):
+        """White floor and 1/f corner from two spot densities."""
+        ratio = (density_low / density_high) ** 2
+        corner = (ratio - 1) / (1 / low_hz - ratio / high_hz)
+        if not corner > 0:
+            raise ValueError("spot noise densities give no 1/f corner")
+        return density_high / math.sqrt(1 + corner / high_hz), corner
+
+
+@dataclass(frozen=True)
+class Network:
+    """Half circuit of the fully differential filter, with the extracted capacitances.
+
+    s1 and s2 are the summing nodes (v1n, v2n), o1 and o2 the op-amp outputs on the same side (y1p, outp). Each
+    branch is a conductance of R_UNITS or RQ_UNITS units with the capacitance measured across it.
+    """
+
+    r_unit: float
+    c_unit: float
+    c_bank_extra: tuple = (0.0, 0.0)
+    c_lead: float = LEAD_UNITS * UNIT_FARADS
+    c_node: tuple = (0.0, 0.0)
+    c_across_input: float = 0.0
+    c_across_r3: float = 0.0
+
+    def capacitor(self, bank, code):
+        """C(k) = (36 + k) C_u + C_extra, bank 0 across op-amp 1, bank 1 across op-amp 2."""
+        return (FIXED_UNITS + code) * self.c_unit + self.c_bank_extra[bank]
+
+    def response(self, frequency, code, opamps, source=("input", 1.0)):
+        """o2 per unit drive, where the drive is the input half voltage, a current into s1 or s2, or an op-amp's input voltage."""
+        frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+        s = 2j * np.pi * frequency
+        g_unit = 1 / self.r_unit
+        y_in = g_unit / R_UNITS + s * self.c_across_input
+        y_q = g_unit / RQ_UNITS + s * self.capacitor(0, code)
+        y_3 = g_unit / R_UNITS + s * self.c_across_r3
+        y_2 = g_unit / R_UNITS + s * self.c_lead
+        y_c2 = s * self.capacitor(1, code)
+        a1, a2 = (opamp.gain(frequency) for opamp in opamps)
+        y_s1 = s * self.c_node[0] + opamps[0].input_admittance(frequency)
+        y_s2 = s * self.c_node[1] + opamps[1].input_admittance(frequency)
+
+        # o1 = -a1 (s1 - u1) and o2 = -a2 (s2 - u2), u the op-amp input noise
+        kind, value = source
+        vin = value if kind == "input" else 0
+        j1 = value if kind == "current1" else 0
+        j2 = value if kind == "current2" else 0
+        u1 = value if kind == "opamp1" else 0
+        u2 = value if kind == "opamp2" else 0
+
+        # node equations in s1, s2
+        m11 = -y_q * a1 - y_q - y_3 - y_in - y_s1
+        m12 = y_3 * a2
+        m21 = -y_2 * a1
+        m22 = -y_c2 * a2 - y_c2 - y_2 - y_s2
+        b1 = -(y_in * vin + j1 + y_q * a1 * u1 - y_3 * a2 * u2)
+        b2 = -(j2 + y_2 * a1 * u1 + y_c2 * a2 * u2)
+        det = m11 * m22 - m12 * m21
+        s2_node = (m11 * b2 - m21 * b1) / det
+        return -a2 * (s2_node - u2)
+
+    def corner_hz(self, code, opamps):
+        """-3 dB frequency against the gain at 1 kHz, found on the response's magnitude."""
+        reference = abs(self.response(1e3, code, opamps)[0])
+
+        def excess(log_frequency):
+            return abs(self.response(math.exp(log_frequency), code, opamps)[0]) - reference / math.sqrt(2)
+
+        return math.exp(optimize.brentq(excess, math.log(1e5), math.log(1e7), xtol=1e-9))
+
+    def output_noise_density(self, frequency, code, opamps, temperature_k):
+        """Differential output noise in V/sqrt(Hz) from the eight resistors and the two op-amps."""
+        four_kt = 4 * BOLTZMANN * temperature_k
+        resistors = [("current1", R_UNITS), ("current1", RQ_UNITS), ("current1", R_UNITS), ("current2", R_UNITS)]
+        power = 0.0
+        for node, units in resistors:
+            # one resistor on each side, each as a current into its summing node
+            power = power + 2 * four_kt / (units * self.r_unit) * np.abs(self.response(frequency, code, opamps, (node, 1.0))) ** 2
+        for name, opamp in zip(("opamp1", "opamp2"), opamps):
+            # the half circuit sees half the differential input noise and gives half the differential output
+            power = power + np.abs(self.response(frequency, code, opamps, (name, 1.0)) * opamp.noise_density(frequency)) ** 2
+        return np.sqrt(power)
+
+    def output_noise_rms(self, code, opamps, temperature_k, band=NOISE_BAND_HZ):
+        frequency = np.geomspace(band[0], band[1], 601)
+        density = self.output_noise_density(frequency, code, opamps, temperature_k)
+        return math.sqrt(integrate.trapezoid(density ** 2, frequency))
+
+
+def dynamic_range_db(noise_rms):
+    """20 log10 of the full-scale signal, 0.8 Vpp differential, over the output noise."""
+    return 20 * math.log10(SIGNAL_RMS_V / noise_rms)
+
+
+@dataclass(frozen=True)
+class Replica:
+    """The replica integrator's ramp, from its reset opening to the comparator's balance."""
+
+    c_rep: float
+    drive_a: float
+    trip_v: float
+    head_start_s: float = 0.0
+    opamp_offset_v: float = 0.0
+    comparator_offset_v: float = 0.0
+    opamp_gbw_hz: float = math.inf
+
+    def trip_s(self):
+        """T = R_rep C_rep (V_trip + 2 V_os,cmp - V_os) / (V_drive + V_os) - t_head + 1 / (2 pi f_u).
+
+        drive_a is V_drive / R_rep, so the op-amp's offset adds V_os / R_rep to it, and the ramp starts from V_os. The
+        summing strings halve the ramp at the comparator, which doubles its offset. t_head is the head start that the
+        drive resistors' own capacitance and the switches' charge give the ramp, and the integrator's output lags
+        its ideal ramp by 1 / (2 pi f_u).
+        """
+        drive = self.drive_a * (1 + self.opamp_offset_v / self.drive_volts())
+        swing = self.trip_v + 2 * self.comparator_offset_v - self.opamp_offset_v
+        return self.c_rep * swing / drive - self.head_start_s + 1 / (2 * math.pi * self.opamp_gbw_hz)
+
+    def drive_volts(self):
+        """The drive ladder's span, vtp - vtn, taken equal to the trip span by design."""
+        return self.trip_v
+
+
+@dataclass(frozen=True)
+class Count:
+    """Clock edges the engine counts: from the reset's opening to the edge that sees the balance, and the synchroniser."""
+
+    launch_cycles: float
+    comparator_delay_s: float = 0.0
+
+    def count(self, trip_s, phase=None):
+        """N = edges in (start, deciding edge] + 2, the start launch_cycles after an edge, or at a drawn phase."""
+        start = self.launch_cycles if phase is None else phase
+        first_edge = 1 - start
+        deciding = math.floor(trip_s * CLOCK_HZ - first_edge) + 1
+        late = math.floor(self.comparator_delay_s * CLOCK_HZ)
+        return deciding + 1 + SYNC_EDGES + late
 
 
 class Engine:
@@ -50,3 +248,33 @@ class Engine:
         if count is None or count >= self.timeout or not self.n_lo <= count <= self.n_hi:
             return RESET_CODE, True
         return clamp_code(self.units(count)), False
+
+
+@dataclass(frozen=True)
+class Part:
+    """One filter at one corner: its network, op-amps, replica and count."""
+
+    network: Network
+    opamps: tuple
+    replica: Replica
+    count: Count
+    temperature_k: float = 300.15
+
+    def corners_hz(self):
+        return [self.network.corner_hz(code, self.opamps) for code in range(CODES)]
+
+    def calibrate(self, engine=None, phase=None):
+        """(count, code, err) as the engine latches them."""
+        count = self.count.count(self.replica.trip_s(), phase)
+        code, err = (engine or Engine()).result(count)
+        return count, code, err
+
+    def calibrated_error_pct(self, engine=None, phase=None):
+        _, code, _ = self.calibrate(engine, phase)
+        return 100 * (self.network.corner_hz(code, self.opamps) / TARGET_HZ - 1)
+
+    def noise_rms(self, code=RESET_CODE):
+        return self.network.output_noise_rms(code, self.opamps, self.temperature_k)
+
+    def with_network(self, **changes):
+        return replace(self, network=replace(self.network, **changes))

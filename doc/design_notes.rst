@@ -52,6 +52,12 @@ Time step of the cal bench
    cycle), latch time, power, start-up figure and calibrated corner were the same at every corner, and a run took
    2 min 46 s instead of 5 min 12 s at tt. The bench uses 0.5 ns.
 
+Solver on the extracted array
+   With the extracted array the cal bench took about 17 minutes at tt with ngspice's default solver. With KLU it
+   took 7.5 minutes, with the same count, trip time, code, offset and calibrated corner (-0.227 %). The thd, q and
+   stb benches at tt gave the figures of CI to the last printed digit with KLU, in 4 minutes for the three. The
+   noise bench and the op-amp bench keep the default solver, because KLU breaks .noise.
+
 Failures and fixes
 ------------------
 
@@ -197,6 +203,42 @@ Bottom-plate via beside capm
 Resistor channel pads
    Two tracks of one net in neighbouring slots of the resistor channel put their via2 pads 0.05 um apart (met2.2 in
    both decks). The channel fills met2 between pads of one net that lie less than 0.8 um apart.
+
+Model and engine
+----------------
+
+Head start of the replica ramp
+   The model's first replica term, T = C_rep V_trip / I_drive plus the comparator's offset, gave 132 counts at tt
+   (extracted array) where the cal bench counts 126, and a calibrated corner of +3.66 % against -0.23 %. The drive
+   resistors' own capacitance to the substrate is charged to the ladder taps while the drive switches are open, and
+   empties into C_rep when they close, so the ramp starts ahead. The model bench now measures that head start on the
+   array alone: a transient from the opening of the reset with the replica's summing nodes held at vcm, integrating
+   the drive current beyond its steady value (161 ns at tt). The model then counts 126 and latches code 14, as the
+   cal bench does. The split between the ramp and the comparator's offset is not confirmed by the transistors: the
+   model puts the balance of the comparator inputs 1.7 cycles before the cal bench sees it, and the comparator
+   bench's trip offset (4.2 mV at tt, about 1.9 cycles of ramp) makes up the difference.
+
+Op-amp input admittance
+   The op-amp bench's in-place integrator shows about 1.0 pF at each input at 1 MHz (0.99 to 1.07 pF over the
+   corners), mostly the first stage's gate-drain capacitance multiplied by its gain. The bench now prints it, and
+   the model puts it at each summing node beside the extracted array's own 0.40 to 0.55 pF.
+
+Operating points of the model's AC
+   The filter's AC at 32 codes took 6 to 12 minutes per corner, almost all of it in the operating point that each
+   .ac recomputes, which needed gmin stepping at every code with the default solver. With KLU the same 32 operating
+   points and sweeps take about 80 s. KLU is used only in the model bench's own decks, because it breaks .noise.
+
+Rounding divider of the engine
+   The first flow run of the engine left 3.1 ns of setup slack at the slow corner, because the rounding of the
+   quotient to capacitor units, a constant division by 51,200, was synthesised as a 23-bit array divider that took
+   28 ns of the period, and it made up most of the 763 cells. The rounded units rise with the quotient, so the code
+   is now the count of 31 quotient thresholds that the quotient reaches, computed at elaboration. A scratch
+   testbench compared the old and new code for all 4,096 quotients with no difference. The engine has 407 cells
+   after synthesis, and its worst path between registers leaves 22.5 ns of slack.
+
+Unknown test in the engine testbench
+   Icarus 13 returned 1 from $isunknown on a concatenation of known wires, so the reset test flagged outputs that
+   were not unknown. The testbench tests for x and z with an XOR reduction instead.
 
 First circuit
 -------------

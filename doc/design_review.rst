@@ -45,8 +45,9 @@ and a covering run on it is marked (extracted array).
      - serious
      - e = 100 (N_nom - N0) / (N - N0) - 100 with N0 the fixed latency and half a cycle, taken from the typical
        bench.
-     - Engine testbench codes at both window ends, the cal bench at ss_cold and ff_hot. The model's
-       clock-quantisation term belongs to the model bench, which is not built yet.
+     - Engine testbench codes at both window ends, the cal bench at ss_cold and ff_hot. Row model (``model``,
+       extracted array), whose count term takes the latency, the launch delay and the clock edges, and gives the
+       cal bench's count at every corner. ``make yield`` draws the clock phase uniformly.
    * - 5
      - A minimum-area resistor unit has 2.2 % sigma and gives 2.1 % of corner error at 3 sigma.
      - serious
@@ -62,7 +63,9 @@ and a covering run on it is marked (extracted array).
      - The replica op-amp's offset stays on the output after reset and also lowers the drive, so it counts twice.
      - moderate
      - Offset target 0.7 mV sigma, budget line 2 Vos / 0.6 V.
-     - Op-amp bench offset with mismatch samples (``opamp``, run with signoff sim), row corner_mismatch.
+     - Op-amp bench offset with mismatch samples (``opamp``, run with signoff sim), row corner_mismatch. The model's
+       replica term counts the offset at the start and in the drive, and ``make yield`` draws it from its spread
+       (``tests/test_model.py`` holds its sign and factor).
    * - 8
      - ngspice evaluates d_cosim only at time zero for an operating point, so an .ac after the transient sees
        code 16 with the replica running.
@@ -74,7 +77,8 @@ and a covering run on it is marked (extracted array).
      - The plan's CI time summed to 32 minutes before the build.
      - moderate
      - signoff runs the benches in parallel on every core. The cal bench keeps its transient to 11 us.
-     - The CI wall time recorded in the README.
+     - The CI wall time recorded in the README. The benches on the extracted array use ngspice's KLU solver, which
+       halves the cal bench's time with the same figures.
    * - 10
      - The stretch row was written off with a full code step, the op-amp corner shift and the switch phase were
        understated.
@@ -124,13 +128,16 @@ and a covering run on it is marked (extracted array).
        reset switch carries no current. The drive switches are 40 um NMOS, 0.4 kOhm at ss_cold, below 0.1 % of
        R_rep.
      - Row corner at ss_cold (``cal``, extracted array), the 10 seeds of ``make mismatch`` at ss_cold and ff_hot (results/mismatch.txt)
-       and ``make crossings``. The model's trip term is part of the model bench, which is not built yet.
+       and ``make crossings``. The model bench measures the ramp's head start on the array alone, from the drive
+       resistors' own capacitance, and its count agrees with the cal bench at every corner (row model).
    * - 17
      - The model's corner 1 / (2 pi R C) leaves out the drop from finite loop bandwidth and reads 3 to 4 % high.
      - serious
      - The model must solve the Tow-Thomas network with each op-amp's in-place loop gain. The lead of finding 12
        holds Q.
-     - Row q now. The model row is open in signoff/pending until the model bench is built.
+     - Row model (``model``, extracted array): the model's corner at all 32 codes against the filter's AC, within
+       0.42 % at every corner. ``tests/test_model.py`` checks the network against its analytic response and the
+       corner shift against the op-amps' bandwidth.
    * - 18
      - With vcm near 0.9 V and isolated-body switches, a p-well on the virtual ground is forward-biased by an off
        bit's plate at vss and clamps the virtual ground.
@@ -181,3 +188,11 @@ Found in simulation
      - The replica's reset is held while it is powered down.
      - The cal bench's check that pass 1 and pass 2 give one output offset within 10 uV, every corner and seed
        (extracted array).
+   * - The model's replica term without the ramp's head start counted 132 at tt where the cal bench counts 126, and
+       predicted a calibrated corner of +3.66 % against -0.23 %.
+     - moderate
+     - The model bench measures the head start that the drive resistors' own capacitance gives the ramp, by a
+       transient on the array alone, and the model subtracts it.
+     - Row model (``model``, extracted array), which prints the model's count, code and calibrated corner beside the
+       cal bench's figures. The planted fault ``tests/faults/bank_bits_swapped.patch`` swaps the bit numbers of the
+       capacitor plan and is caught by row model (17.8 % at tt).

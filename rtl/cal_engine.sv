@@ -28,7 +28,6 @@ module cal_engine #(
   localparam int DIVISOR_W = $clog2(2 * D_HI + 1);
   localparam int DIVIDEND_W = $clog2(NUM_BASE + D_HI + 1);
   localparam int UNIT_HALF = 25600;
-  localparam int PRODUCT_W = $clog2(2 * C_MID_16 * (2 ** QUOTIENT_W - 1) + UNIT_HALF + 1);
   localparam int SETTLE_W = $clog2(SETTLE_CYCLES);
   localparam int STEP_W = $clog2(QUOTIENT_W + 1);
 
@@ -68,17 +67,28 @@ module cal_engine #(
   assign partial = {remainder, quotient[QUOTIENT_W-1]};
   assign fits = partial >= {1'b0, divisor};
 
-  // rounded capacitor units and clamp
-  logic [PRODUCT_W-1:0] product;
-  logic [PRODUCT_W-1:0] units;
+  // code thresholds
+  // The rounded units (2 C_MID_16 q + UNIT_HALF) / (2 UNIT_HALF) rise with q, so the clamped code is the number of
+  // thresholds q reaches, and no divider is needed. Threshold k is the smallest q that gives 36 + k units.
+  function automatic int threshold(int units);
+    return (UNIT_HALF * (2 * units - 1) + 2 * C_MID_16 - 1) / (2 * C_MID_16);
+  endfunction
 
-  assign product = PRODUCT_W'(2 * C_MID_16) * PRODUCT_W'(quotient) + PRODUCT_W'(UNIT_HALF);
-  assign units = product / PRODUCT_W'(2 * UNIT_HALF);
+  logic [32:1] reached;
 
-  always_comb begin
-    if (units < 36) code_next = 5'd0;
-    else if (units > 67) code_next = 5'd31;
-    else code_next = 5'(units - 36);
+  for (genvar k = 1; k < 32; k++) begin : g_threshold
+    assign reached[k] = int'(quotient) >= threshold(36 + k);
+  end
+  assign reached[32] = 1'b0;
+
+  // thermometer to code
+  // Bit b of the count is set when the last reached threshold lies in [j 2^b, (j + 1) 2^b) for an odd j.
+  for (genvar b = 0; b < 5; b++) begin : g_code_bit
+    logic [(16 >> b)-1:0] band;
+    for (genvar i = 0; i < 16 >> b; i++) begin : g_band
+      assign band[i] = reached[(2 * i + 1) << b] & ~reached[(2 * i + 2) << b];
+    end
+    assign code_next[b] = |band;
   end
 
   // synchroniser

@@ -1,0 +1,297 @@
+"""Model bench: the model's inputs from the block benches at the corner, then the model against the filter's AC."""
+
+import argparse
+import json
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import model, raw
+from .cal import BenchError, minus_3db_hz, run
+
+CELLS = ("opamp", "rc_array", "comparator", "bias")
+ARRAY_PORTS = ("vdd 0 vref vcm inp inn v1p v1n y1p y1n v2p v2n y2p y2n v3p v3n y3p y3n cmpa cmpb "
+               "code4 code3 code2 code1 code0 int_rst cal_en pd3")
+HELD = ("inp", "inn", "v1p", "v1n", "y1p", "y1n", "v2p", "v2n", "y2p", "y2n", "v3p", "v3n", "y3p", "y3n")
+# drive pairs of the half circuit: the first node of each is on the side of s1 = v1n
+PAIRS = {"in": ("inp", "inn"), "o1": ("y1p", "y1n"), "o2": ("y2p", "y2n"), "s1": ("v1n", "v1p"), "s2": ("v2n", "v2p")}
+MEASURE_HZ = 1e6
+TRIP_STEP_V = 0.6
+EDGE_CODES = (0, model.CODES - 1)
+RELEASE_S = 20e-9
+HEAD_START_S = 1.5e-6
+# 100 points a decade put the -3 dB point within 0.02 % by interpolation
+SWEEPS = ("dec 100 1k 10meg",)
+
+
+def figures(log, names, source):
+    """The named "name = value" lines of a log, every one of them finite."""
+    found = {}
+    for name in names:
+        match = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log)
+        if not match:
+            raise BenchError(f"{source} printed no {name}")
+        try:
+            value = float(match[-1])
+        except ValueError:
+            raise BenchError(f"{source} printed {name} = {match[-1]}, not a number") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{source} printed {name} = {value}")
+        found[name] = value
+    return found
+
+
+def block_deck(root, bench, header, netlist):
+    """A block bench's deck with the corner's header and netlist, its own copies of the cells dropped."""
+    lines = (root / "benches" / bench).read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        include = re.match(r"(?i)^\s*\.include\s+(\S+)", line)
+        if include:
+            target = Path(include[1].strip('"'))
+            if target.stem in CELLS and target.parent.name == "spice":
+                continue
+            line = f'.include "{(root / "benches" / target).resolve()}"'
+        body.append(line)
+    return "\n".join([f'.include "{header}"', f'.include "{netlist}"', *body])
+
+
+def opamp_inputs(log):
+    values = figures(log, ["gain_db", "gbw_mhz", "adm_phase_deg", "cin_ff", "gin_us", "offset_mv", "noise_nv",
+                           "noise_1k_nv"], "the op-amp bench")
+    return values
+
+
+def comparator_inputs(log):
+    values = figures(log, ["trip_found"], "the comparator bench")
+    if values["trip_found"] != 1:
+        raise BenchError("the comparator bench found no trip")
+    return figures(log, ["trip_offset_mv", "delay_ns", "out_valid"], "the comparator bench")
+
+
+def array_deck(header, netlist, vdd, vref):
+    """rc_array alone: admittances of the half circuit at 1 MHz at the end codes, then the replica's drive and trip."""
+    common = 2 * vref / 3
+    lines = [f'.include "{header}"', f'.include "{netlist}"',
+             f"xarr {ARRAY_PORTS} rc_array", "vdd vdd 0 {vdd}", "vref vref 0 {vref}",
+             *(f"v_{node} {node} 0 dc {common:.6g} ac 0" for node in HELD),
+             *(f"ec{bit} code{bit} 0 vdd 0 0" for bit in range(5)),
+             "ecal cal_en 0 vdd 0 0", f"vrstc rst_ctl 0 pwl(0 1 {RELEASE_S:g} 1 {RELEASE_S + 1e-9:g} 0)",
+             "erst int_rst 0 rst_ctl 0 0", ".control", f"let w = {2 * math.pi * MEASURE_HZ:.10g}"]
+    for code in EDGE_CODES:
+        lines += [f"alter ec{bit} gain = {code >> bit & 1}" for bit in range(5)]
+        for pair, (plus, minus) in PAIRS.items():
+            lines += [f"alter v_{plus} acmag = 0.5", f"alter v_{minus} acmag = 0.5", f"alter v_{minus} acphase = 180",
+                      f"ac lin 1 {MEASURE_HZ:g} {MEASURE_HZ:g}"]
+            for node, (first, second) in (("s1", PAIRS["s1"]), ("s2", PAIRS["s2"])):
+                name = f"y_{node}_{pair}_{code}"
+                lines += [f"let {name}_re = real(i(v_{first}) - i(v_{second}))",
+                          f"let {name}_im = imag(i(v_{first}) - i(v_{second}))",
+                          f'echo "{name}_re = $&{name}_re"', f'echo "{name}_im = $&{name}_im"']
+            lines += [f"alter v_{plus} acmag = 0", f"alter v_{minus} acmag = 0", f"alter v_{minus} acphase = 0"]
+
+    # replica: enabled, out of reset
+    lines += [f"alter ec{bit} gain = 0" for bit in range(5)]
+    lines += ["alter ecal gain = 1", "op", "let drive_ua = (i(v_v3p) - i(v_v3n)) * 1e6", 'echo "drive_ua = $&drive_ua"', 'set drive = "$&drive_ua"',
+              "let balance0 = v(cmpa) - v(cmpb)", 'set balance0 = "$&balance0"',
+              # every op opens a new plot, so the first balance is carried in a control variable
+              f"alter v_y3p dc = {common + TRIP_STEP_V / 2:.6g}", f"alter v_y3n dc = {common - TRIP_STEP_V / 2:.6g}", "op",
+              "let balance1 = v(cmpa) - v(cmpb)",
+              f"let trip_mv = (0 - $balance0) * {TRIP_STEP_V * 1e3:g} / (balance1 - $balance0)", 'echo "trip_mv = $&trip_mv"',
+              f"alter v_y3p dc = {common:.6g}", f"alter v_y3n dc = {common:.6g}",
+              "alter v_y3n acmag = 0.5", "alter v_y3p acmag = 0.5", "alter v_y3p acphase = 180",
+              f"ac lin 1 {MEASURE_HZ:g} {MEASURE_HZ:g}",
+              "let c_rep_pf = imag(i(v_v3p) - i(v_v3n)) / w * 1e12", 'echo "c_rep_pf = $&c_rep_pf"',
+              "alter v_y3n acmag = 0", "alter v_y3p acmag = 0", "alter v_y3p acphase = 0",
+              # the reset opens half-way through its 1 ns fall; the charge beyond the steady drive is the ramp's head start
+               f"alter erst gain = {vdd:g}",
+              f"tran 0.2n {RELEASE_S + HEAD_START_S:g}",
+              "let excess = i(v_v3p) - i(v_v3n) - $drive * 1e-6",
+              f"meas tran head_charge integ excess from={RELEASE_S + 0.5e-9:g} to={RELEASE_S + HEAD_START_S:g}",
+              "let head_start_ns = head_charge / ($drive * 1e-6) * 1e9", 'echo "head_start_ns = $&head_start_ns"',
+              ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def array_inputs(log):
+    names = [f"y_{node}_{pair}_{code}_{part}" for code in EDGE_CODES for pair in PAIRS for node in ("s1", "s2")
+             for part in ("re", "im")]
+    return figures(log, names + ["drive_ua", "trip_mv", "c_rep_pf", "head_start_ns"], "the array bench")
+
+
+def network_from(y):
+    """Unit values and the extraction's capacitances from the half circuit's admittances.
+
+    y[s, x, code] is the current into summing node s per volt on the half-circuit node x, the others held.
+    """
+    omega = 2 * math.pi * MEASURE_HZ
+    low, high = EDGE_CODES
+
+    def cap(value):
+        return value.imag / omega
+
+    r_unit = 1 / (model.R_UNITS * y["y_s1_in_0"].real)
+    c_bank = [[cap(y[f"y_s1_o1_{code}"]) for code in EDGE_CODES], [cap(y[f"y_s2_o2_{code}"]) for code in EDGE_CODES]]
+    c_unit = sum(top - bottom for bottom, top in c_bank) / (2 * (high - low))
+    c_across_input = cap(y["y_s1_in_0"])
+    c_across_r3 = -cap(y["y_s1_o2_0"])
+    c_lead = cap(y["y_s2_o1_0"])
+    # the rest of each summing node's own capacitance is to ground and to the other side
+    c_node1 = -cap(y["y_s1_s1_0"]) - c_bank[0][0] - c_across_input - c_across_r3
+    c_node2 = -cap(y["y_s2_s2_0"]) - c_bank[1][0] - c_lead
+    return model.Network(
+        r_unit=r_unit, c_unit=c_unit,
+        c_bank_extra=tuple(bank[0] - model.FIXED_UNITS * c_unit for bank in c_bank),
+        c_lead=c_lead, c_node=(c_node1, c_node2), c_across_input=c_across_input, c_across_r3=c_across_r3)
+
+
+def opamp_from(values):
+    white, corner = model.OpAmp.noise_terms(values["noise_1k_nv"] * 1e-9, 1e3, values["noise_nv"] * 1e-9, 1e5)
+    return model.OpAmp.from_bench(values["gain_db"], values["gbw_mhz"] * 1e6, values["adm_phase_deg"],
+                                  input_farads=values["cin_ff"] * 1e-15, input_siemens=values["gin_us"] * 1e-6,
+                                  offset_v=values["offset_mv"] * 1e-3, noise_white=white, noise_corner_hz=corner)
+
+
+def launch_cycles(root):
+    """Delay from the clock edge to the reset's opening, from the engine's bridges in the cal bench, in cycles."""
+    text = (root / "benches/cal_engine_cosim.inc").read_text()
+    delays = [re.search(rf"{name}=(\S+?)n\b", text) for name in ("rise_delay", "t_fall")]
+    if not all(delays):
+        raise BenchError("the engine's bridge delays were not found")
+    return sum(float(delay[1]) for delay in delays) * 1e-9 * model.CLOCK_HZ
+
+
+def part_from(inputs, launch):
+    """The model of one part from the block benches' figures, as saved in inputs.json."""
+    opamp = opamp_from(inputs["opamp"])
+    array, comparator = inputs["array"], inputs["comparator"]
+    y = {name[:-3]: complex(array[name], array[name[:-3] + "_im"]) for name in array if name.startswith("y_") and name.endswith("_re")}
+    network = network_from(y)
+    replica = model.Replica(c_rep=array["c_rep_pf"] * 1e-12, drive_a=array["drive_ua"] * 1e-6,
+                            trip_v=array["trip_mv"] * 1e-3, head_start_s=array["head_start_ns"] * 1e-9,
+                            opamp_offset_v=opamp.offset_v, comparator_offset_v=comparator["trip_offset_mv"] * 1e-3,
+                            opamp_gbw_hz=inputs["opamp"]["gbw_mhz"] * 1e6)
+    count = model.Count(launch, comparator["delay_ns"] * 1e-9)
+    return model.Part(network, (opamp, opamp), replica, count, inputs["temperature_c"] + 273.15)
+
+
+def filter_deck(root, header, netlist, vdd):
+    lines = [f'.include "{header}"', f'.include "{netlist}"',
+             f'.include "{root}/spice/replica.sp"', f'.include "{root}/spice/biquad.sp"',
+             f'.include "{root}/benches/fixed_levels.inc"', f'.include "{root}/benches/nodeset.inc"',
+             "xdut vdd 0 vref ibias clk inp inn outp outn vcm code4 code3 code2 code1 code0 cal_en int_rst cmp biquad",
+             "vip inp_src 0 dc {2*vref/3} ac 0.5", "vin inn_src 0 dc {2*vref/3} ac 0.5 180",
+             "rip inp_src inp 100", "rin inn_src inn 100", ".control", "set appendwrite"]
+    for code in range(model.CODES):
+        lines += [f"alter vc{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(5)]
+        for sweep in SWEEPS:
+            lines += [f"ac {sweep}", "write ac.raw v(outp) v(outn) v(inp) v(inn)"]
+    return "\n".join(lines + [".endc", ".end"])
+
+
+def filter_responses(path):
+    """Frequency and differential gain at every code, each joined from its sweeps."""
+    plots = [plot for plot in raw.read(path) if "frequency" in plot]
+    if len(plots) != model.CODES * len(SWEEPS):
+        raise BenchError(f"{path}: {len(plots)} ac plots, not {model.CODES * len(SWEEPS)}")
+    responses = []
+    for code in range(model.CODES):
+        frequency, gain = [], []
+        for plot in plots[code * len(SWEEPS):(code + 1) * len(SWEEPS)]:
+            keep = np.real(plot["frequency"]) > (frequency[-1][-1] if frequency else 0)
+            frequency.append(np.real(plot["frequency"])[keep])
+            gain.append(((plot["v(outp)"] - plot["v(outn)"]) / (plot["v(inp)"] - plot["v(inn)"]))[keep])
+        responses.append((np.concatenate(frequency), np.concatenate(gain)))
+    return responses
+
+
+def write_responses(path, responses, note):
+    frequency = responses[0][0]
+    # 20 points a decade are enough for a plot
+    keep = range(0, len(frequency), 5)
+    with open(path, "w") as table:
+        table.write(f"# {note}\n")
+        table.write("frequency_hz," + ",".join(f"code_{code}" for code in range(model.CODES)) + "\n")
+        for index in keep:
+            gains = [20 * math.log10(abs(response[index])) for _, response in responses]
+            table.write(f"{frequency[index]:.6g}," + ",".join(f"{gain:.4f}" for gain in gains) + "\n")
+
+
+def worst_error(model_hz, ac_hz):
+    """Largest |f_model - f_ac| / f_ac in percent, and the code where it falls."""
+    errors = [abs(m - a) / a * 100 for m, a in zip(model_hz, ac_hz)]
+    code = int(np.argmax(errors))
+    return errors[code], code
+
+
+def report(part, ac_hz=None):
+    model_hz = part.corners_hz()
+    print("model corner by code (MHz): " + " ".join(f"{value / 1e6:.4f}" for value in model_hz))
+    if ac_hz is not None:
+        print("ac corner by code (MHz):    " + " ".join(f"{value / 1e6:.4f}" for value in ac_hz))
+        error, code = worst_error(model_hz, ac_hz)
+        print(f"model_err_code = {code}")
+        print(f"model_err_pct = {error:.4f}")
+    count, code, err = part.calibrate()
+    noise = part.noise_rms()
+    print(f"model_trip_cycles = {part.replica.trip_s() * model.CLOCK_HZ:.4f}")
+    print(f"model_count = {count}")
+    print(f"model_code = {code}")
+    print(f"model_err = {int(err)}")
+    print(f"model_corner_err_pct = {part.calibrated_error_pct():.4f}")
+    print(f"model_untrimmed_err_pct = {100 * (model_hz[model.RESET_CODE] / model.TARGET_HZ - 1):.4f}")
+    print(f"model_noise_uvrms = {noise * 1e6:.3f}")
+    print(f"dynamic_range_db = {model.dynamic_range_db(noise):.2f}")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m biquad.modelbench")
+    parser.add_argument("--inputs-only", action="store_true", help="block benches and the model, without the filter's AC")
+    options = parser.parse_args(argv)
+    try:
+        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        vdd, vref, temperature = (float(os.environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_TEMP"))
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set; run the bench through signoff") from None
+    root = Path.cwd()
+
+    inputs = {"opamp": opamp_inputs(run(folder, "opamp", block_deck(root, "opamp.sp", header, netlist), "model", klu=False)),
+              "comparator": comparator_inputs(run(folder, "comparator", block_deck(root, "comparator.sp", header, netlist),
+                                                  "model", klu=False))}
+    inputs["array"] = array_inputs(run(folder, "array", array_deck(header, netlist, vdd, vref), "model"))
+    inputs["temperature_c"] = temperature
+    (Path(folder) / "inputs.json").write_text(json.dumps(inputs, indent=1))
+    part = part_from(inputs, launch_cycles(root))
+    network = part.network
+    print(f"r_unit_ohm = {network.r_unit:.3f}")
+    print(f"c_unit_ff = {network.c_unit * 1e15:.4f}")
+    print(f"c_extra1_ff = {network.c_bank_extra[0] * 1e15:.2f}")
+    print(f"c_extra2_ff = {network.c_bank_extra[1] * 1e15:.2f}")
+    print(f"c_lead_ff = {network.c_lead * 1e15:.2f}")
+    print(f"c_node1_ff = {network.c_node[0] * 1e15:.2f}")
+    print(f"c_node2_ff = {network.c_node[1] * 1e15:.2f}")
+    print(f"opamp_pole1_hz = {part.opamps[0].pole1_hz:.5g}")
+    print(f"opamp_pole2_hz = {part.opamps[0].pole2_hz:.5g}")
+    if options.inputs_only:
+        report(part)
+        return
+
+    (Path(folder) / "ac.raw").unlink(missing_ok=True)
+    run(folder, "filter", filter_deck(root, header, netlist, vdd), "model")
+    responses = filter_responses(Path(folder) / "ac.raw")
+    ac_hz = [minus_3db_hz(frequency, response) for frequency, response in responses]
+    write_responses(Path(folder) / "ac_codes.csv", responses,
+                    f"differential gain in dB at every code, corner {os.environ.get('SIGNOFF_CORNER', '')}, from the model bench's filter deck")
+    report(part, ac_hz)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (BenchError, raw.RawError, OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
