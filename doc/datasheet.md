@@ -91,7 +91,8 @@ under CI in the README), with the cal, thd, q, noise and stb benches on the extr
 schematics. The schematic columns come from `make schematic`, the same benches on the schematic array, recorded in
 results/schematic.txt. The engine's constants and the third unit of each lead capacitor were set on the extracted
 array, so the schematic columns show the schematic array away from its design point (Q and the ff_hot corner miss
-there).
+there). CI runs the mismatch samples at tt only, and those at ss_cold and ff_hot on the extracted array come from
+`make mismatch` (results/mismatch.txt).
 
 | Figure | Limit | tt, extracted | ss_cold, extracted | ff_hot, extracted | tt, schematic | ss_cold, schematic | ff_hot, schematic | Bench |
 |---|---|---|---|---|---|---|---|---|
