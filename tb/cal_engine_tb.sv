@@ -278,36 +278,27 @@ module cal_engine_tb;
     end
   endtask
 
-  task automatic run_count(input string name, input int count, input real fraction);
+  // one run to the result of a count's vector, with cmp high from reset if asked, rising at fraction of a cycle
+  // after its edge and falling again after edge fall_after
+  task automatic run_vector(input string name, input int count, input bit cmp_at_reset, input real fraction,
+                            input int fall_after);
     bit found;
     logic [4:0] exp_code;
     logic exp_err;
     int rise_after, latch_edge;
     begin_case();
-    vector_cases++;
     expect_count(name, count, found, exp_code, exp_err, rise_after, latch_edge);
     if (found) begin
-      reset_engine(name, 1'b0);
-      run_sequence(name, rise_after, fraction, NEVER, latch_edge + HOLD_CYCLES, latch_edge, SETTLE_CYCLES,
+      reset_engine(name, cmp_at_reset);
+      run_sequence(name, rise_after, fraction, fall_after, latch_edge + HOLD_CYCLES, latch_edge, SETTLE_CYCLES,
                    exp_err, exp_code);
     end
     report(name);
   endtask
 
-  // cmp falls again after the trip, which the engine must ignore
-  task automatic run_cmp_falls(input string name, input int count, input int fall_after);
-    bit found;
-    logic [4:0] exp_code;
-    logic exp_err;
-    int rise_after, latch_edge;
-    begin_case();
-    expect_count(name, count, found, exp_code, exp_err, rise_after, latch_edge);
-    if (found) begin
-      reset_engine(name, 1'b0);
-      run_sequence(name, rise_after, 0.5, fall_after, latch_edge + HOLD_CYCLES, latch_edge, SETTLE_CYCLES,
-                   exp_err, exp_code);
-    end
-    report(name);
+  task automatic run_count(input string name, input int count, input real fraction);
+    vector_cases++;
+    run_vector(name, count, 1'b0, fraction, NEVER);
   endtask
 
   // cmp high at the last settle sample ends the run before the count
@@ -316,22 +307,6 @@ module cal_engine_tb;
     reset_engine(name, rise_after == 0);
     run_sequence(name, rise_after, 0.5, NEVER, SETTLE_CYCLES + 1 + HOLD_CYCLES, SETTLE_CYCLES + 1,
                  SETTLE_CYCLES + 1, 1'b1, RESET_CODE);
-    report(name);
-  endtask
-
-  // cmp high from reset but low again before the last settle sample, then a normal trip
-  task automatic run_settle_recovers(input string name, input int fall_after, input int count);
-    bit found;
-    logic [4:0] exp_code;
-    logic exp_err;
-    int rise_after, latch_edge;
-    begin_case();
-    expect_count(name, count, found, exp_code, exp_err, rise_after, latch_edge);
-    if (found) begin
-      reset_engine(name, 1'b1);
-      run_sequence(name, rise_after, 0.5, fall_after, latch_edge + HOLD_CYCLES, latch_edge, SETTLE_CYCLES,
-                   exp_err, exp_code);
-    end
     report(name);
   endtask
 
@@ -481,11 +456,11 @@ module cal_engine_tb;
     run_settle_fault("cmp high from reset", 0);
     run_settle_fault("cmp rises during settle", SETTLE_CYCLES - 5);
     run_settle_fault("cmp rises before the last settle sample", SETTLE_CYCLES - 2);
-    run_settle_recovers("cmp high from reset, low before the last settle sample", SETTLE_CYCLES - 3,
-                        COUNT_NOMINAL);
-    run_cmp_falls("cmp falls during the divide", COUNT_NOMINAL, SETTLE_CYCLES + COUNT_NOMINAL + 3);
-    run_cmp_falls("cmp falls in hold", COUNT_NOMINAL,
-                  SETTLE_CYCLES + COUNT_NOMINAL + DIVIDE_CYCLES + 5);
+    run_vector("cmp high from reset, low before the last settle sample", COUNT_NOMINAL, 1'b1, 0.5,
+               SETTLE_CYCLES - 3);
+    // cmp falls again after the trip, which the engine must ignore
+    run_vector("cmp falls during the divide", COUNT_NOMINAL, 1'b0, 0.5, SETTLE_CYCLES + COUNT_NOMINAL + 3);
+    run_vector("cmp falls in hold", COUNT_NOMINAL, 1'b0, 0.5, SETTLE_CYCLES + COUNT_NOMINAL + DIVIDE_CYCLES + 5);
 
     // reset in every state, then a full calibration
     run_reset_in("reset in SETTLE", SETTLE, "SETTLE", COUNT_NOMINAL, 1'b0, 5, COUNT_NOMINAL);
