@@ -134,6 +134,16 @@ def pass_two(vdd, code):
     ])
 
 
+def signoff_environment(numbers):
+    """The run's header, netlist and folder, then the named corner figures, as signoff sets them."""
+    try:
+        paths = [os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR")]
+        values = [float(os.environ[f"SIGNOFF_{name}"]) for name in numbers]
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set; run the bench through signoff") from None
+    return (*paths, *values)
+
+
 def run(folder, name, text, title="cal", klu=True):
     deck = Path(folder) / f"{name}.sp"
     # KLU solves the extracted array's matrix about twice as fast as the default solver, with the same figures, but
@@ -279,11 +289,7 @@ def main(argv):
     parser.add_argument("--release", type=float, default=RELEASE_S, help="reset release time in s")
     parser.add_argument("--step", type=float, default=STEP_S, help="transient step in s, also the largest time step")
     options = parser.parse_args(argv)
-    try:
-        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-        vdd, vref, ibias = (float(os.environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_IBIAS"))
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set; run the bench through signoff") from None
+    header, netlist, folder, vdd, vref, ibias = signoff_environment(("VDD", "VREF", "IBIAS"))
     root = Path.cwd()
     vvp = root / "build/cal_engine.vvp"
     if not vvp.is_file():

@@ -1,7 +1,7 @@
 """Model of the calibrated biquad: the filter's corner at every code, the replica's count, the engine's code and the noise."""
 
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 import numpy as np
 from scipy import integrate, optimize
@@ -65,15 +65,17 @@ class OpAmp:
         if not 0 < lag < math.pi:
             raise ValueError(f"phase {phase_deg} deg at {at_hz:g} Hz is not that of a two-pole amplifier")
 
+        def second_pole(pole1):
+            """The pole that makes up the phase at at_hz beyond the first pole's."""
+            return at_hz / math.tan(max(lag - math.atan(at_hz / pole1), 1e-9))
+
         def gain_error(log_pole1):
             pole1 = math.exp(log_pole1)
-            pole2 = at_hz / math.tan(max(lag - math.atan(at_hz / pole1), 1e-9))
-            return math.log(abs(dc_gain / ((1 + 1j * at_hz / pole1) * (1 + 1j * at_hz / pole2))) * at_hz / gbw_hz)
+            gain = dc_gain / ((1 + 1j * at_hz / pole1) * (1 + 1j * at_hz / second_pole(pole1)))
+            return math.log(abs(gain) * at_hz / gbw_hz)
 
-        log_pole1 = optimize.brentq(gain_error, math.log(at_hz / dc_gain / 100), math.log(at_hz * 0.999))
-        pole1 = math.exp(log_pole1)
-        pole2 = at_hz / math.tan(max(lag - math.atan(at_hz / pole1), 1e-9))
-        return cls(dc_gain, pole1, pole2, **rest)
+        pole1 = math.exp(optimize.brentq(gain_error, math.log(at_hz / dc_gain / 100), math.log(at_hz * 0.999)))
+        return cls(dc_gain, pole1, second_pole(pole1), **rest)
 
     def gain(self, frequency):
         frequency = np.asarray(frequency, dtype=float)
@@ -269,12 +271,13 @@ class Part:
         code, err = (engine or Engine()).result(count)
         return count, code, err
 
+    def corner_error_pct(self, code):
+        """The corner's error from 1.00 MHz at a code, in percent."""
+        return 100 * (self.network.corner_hz(code, self.opamps) / TARGET_HZ - 1)
+
     def calibrated_error_pct(self, engine=None, phase=None):
         _, code, _ = self.calibrate(engine, phase)
-        return 100 * (self.network.corner_hz(code, self.opamps) / TARGET_HZ - 1)
+        return self.corner_error_pct(code)
 
     def noise_rms(self, code=RESET_CODE):
         return self.network.output_noise_rms(code, self.opamps, self.temperature_k)
-
-    def with_network(self, **changes):
-        return replace(self, network=replace(self.network, **changes))

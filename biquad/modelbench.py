@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model, raw
-from .cal import BenchError, minus_3db_hz, run
+from .cal import BenchError, minus_3db_hz, run, signoff_environment
 
 CELLS = ("opamp", "rc_array", "comparator", "bias")
 ARRAY_PORTS = ("vdd 0 vref vcm inp inn v1p v1n y1p y1n v2p v2n y2p y2n v3p v3n y3p y3n cmpa cmpb "
@@ -25,7 +25,7 @@ EDGE_CODES = (0, model.CODES - 1)
 RELEASE_S = 20e-9
 HEAD_START_S = 1.5e-6
 # 100 points a decade put the -3 dB point within 0.02 % by interpolation
-SWEEPS = ("dec 100 1k 10meg",)
+SWEEP = "dec 100 1k 10meg"
 
 
 def figures(log, names, source):
@@ -188,25 +188,17 @@ def filter_deck(root, header, netlist, vdd):
              "rip inp_src inp 100", "rin inn_src inn 100", ".control", "set appendwrite"]
     for code in range(model.CODES):
         lines += [f"alter vc{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(5)]
-        for sweep in SWEEPS:
-            lines += [f"ac {sweep}", "write ac.raw v(outp) v(outn) v(inp) v(inn)"]
+        lines += [f"ac {SWEEP}", "write ac.raw v(outp) v(outn) v(inp) v(inn)"]
     return "\n".join(lines + [".endc", ".end"])
 
 
 def filter_responses(path):
-    """Frequency and differential gain at every code, each joined from its sweeps."""
+    """Frequency and differential gain at every code."""
     plots = [plot for plot in raw.read(path) if "frequency" in plot]
-    if len(plots) != model.CODES * len(SWEEPS):
-        raise BenchError(f"{path}: {len(plots)} ac plots, not {model.CODES * len(SWEEPS)}")
-    responses = []
-    for code in range(model.CODES):
-        frequency, gain = [], []
-        for plot in plots[code * len(SWEEPS):(code + 1) * len(SWEEPS)]:
-            keep = np.real(plot["frequency"]) > (frequency[-1][-1] if frequency else 0)
-            frequency.append(np.real(plot["frequency"])[keep])
-            gain.append(((plot["v(outp)"] - plot["v(outn)"]) / (plot["v(inp)"] - plot["v(inn)"]))[keep])
-        responses.append((np.concatenate(frequency), np.concatenate(gain)))
-    return responses
+    if len(plots) != model.CODES:
+        raise BenchError(f"{path}: {len(plots)} ac plots, not {model.CODES}")
+    return [(np.real(plot["frequency"]), (plot["v(outp)"] - plot["v(outn)"]) / (plot["v(inp)"] - plot["v(inn)"]))
+            for plot in plots]
 
 
 def write_responses(path, responses, note):
@@ -242,7 +234,7 @@ def report(part, ac_hz=None):
     print(f"model_count = {count}")
     print(f"model_code = {code}")
     print(f"model_err = {int(err)}")
-    print(f"model_corner_err_pct = {part.calibrated_error_pct():.4f}")
+    print(f"model_corner_err_pct = {100 * (model_hz[code] / model.TARGET_HZ - 1):.4f}")
     print(f"model_untrimmed_err_pct = {100 * (model_hz[model.RESET_CODE] / model.TARGET_HZ - 1):.4f}")
     print(f"model_noise_uvrms = {noise * 1e6:.3f}")
     print(f"dynamic_range_db = {model.dynamic_range_db(noise):.2f}")
@@ -252,11 +244,7 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m biquad.modelbench")
     parser.add_argument("--inputs-only", action="store_true", help="block benches and the model, without the filter's AC")
     options = parser.parse_args(argv)
-    try:
-        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-        vdd, vref, temperature = (float(os.environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_TEMP"))
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set; run the bench through signoff") from None
+    header, netlist, folder, vdd, vref, temperature = signoff_environment(("VDD", "VREF", "TEMP"))
     root = Path.cwd()
 
     inputs = {"opamp": opamp_inputs(run(folder, "opamp", block_deck(root, "opamp.sp", header, netlist), "model", klu=False)),

@@ -105,7 +105,7 @@ def sweep(parts, count=DRAWS, seed=SEED):
     for part, phase in draw(parts, count, seed):
         _, code, _ = part.calibrate(phase=phase)
         codes.append(code)
-        errors.append(part.calibrated_error_pct(phase=phase))
+        errors.append(part.corner_error_pct(code))
     errors = np.array(errors)
     index = worst(errors)
     return {"draws": count, "within_limit": float(np.mean(np.abs(errors) <= LIMIT_PCT)),
