@@ -87,7 +87,7 @@ prints.
 
 `.ci/run` installs make if it is missing, checks for the machine's tools and OpenROAD-flow-scripts, and runs
 `make test`, which builds the engine and the drawn array from source, and prints its wall time at the end. A whole
-run on a clean clone of commit 3a1ee59, with an empty HOME, took 1505 s on 8 cores and ended in SIGNOFF PASS for both
+run on a clean clone of commit 307f3fa, with an empty HOME, took 1647 s on 8 cores and ended in SIGNOFF PASS for both
 configurations, with the tt_cold_rc_low crossing as the one open item. The longest parts are the 13 whole-circuit
 cal transients on the extracted array, about 8 minutes each with ngspice's KLU solver, and the three planted faults
-(285 s).
+(289 s).
