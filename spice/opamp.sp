@@ -74,15 +74,6 @@ xmc3 cmp cmp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 p
 xmc4 cmr cmr vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmcpd cmp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ cmfb share off in power-down
 
-* wire load estimate
-cw1 o1p vss 10f
-cw2 o1n vss 10f
-cw3 tail vss 10f
-cw4 cms vss 5f
-cw5 cmp vss 5f
-cw6 pb vss 10f
-cw7 tc1 vss 3f
-cw8 tc2 vss 3f
 .ends opamp
 
 .subckt cunit23 t b

@@ -1,4 +1,5 @@
 import importlib.util
+import sys
 from collections import defaultdict
 from pathlib import Path
 
@@ -6,6 +7,7 @@ import numpy as np
 import pytest
 
 SCRIPT = Path(__file__).parent.parent / "layout" / "rc_array.py"
+sys.path.insert(0, str(SCRIPT.parent))
 
 
 @pytest.fixture(scope="module")
@@ -64,3 +66,125 @@ def test_capacitor_units_and_centroids(script):
                 assert np.allclose(np.mean(sites, axis=0), centre), (bank, bit)
     for unit in (("v1n", "y1p"), ("v1p", "y1n"), ("v2n", "y2p"), ("v2p", "y2n"), ("v3p", "y3n"), ("v3n", "y3p")):
         assert np.allclose(np.mean(groups[unit], axis=0), centre), unit
+
+
+OPAMP = Path(__file__).parent.parent / "layout" / "opamp.py"
+
+
+@pytest.fixture(scope="module")
+def opamp():
+    spec = importlib.util.spec_from_file_location("opamp_layout", OPAMP)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="module")
+def primitives(opamp):
+    import primitives
+    return primitives
+
+
+def finger_sites(primitives, opamp, rows, sources=("vss", "vdd")):
+    """{(gate, drain): [(x, row)]} for every finger, from the islands as the row places them."""
+    sites = defaultdict(list)
+    for index, islands in enumerate(rows):
+        x = 1.2
+        for _, wf, l, gates, nets in islands:
+            step = primitives.pitch(l)
+            for i, gate in enumerate(gates):
+                drain = nets[i] if nets[i + 1] in sources else nets[i + 1]
+                sites[gate, drain].append((x + 0.285 + i * step + l / 2, index, wf))
+            x += len(gates) * step + 0.29 + opamp.ISLAND_GAP
+    return sites, x - opamp.ISLAND_GAP
+
+
+def test_input_pair_is_common_centroid_in_both_axes(primitives, opamp):
+    sites, _ = finger_sites(primitives, opamp, opamp.pair_rows(), ("vss", "tail"))
+    for device in (("inp", "o1p"), ("inn", "o1n"), ("vcm", "o1p"), ("vcm", "o1n")):
+        xs = np.array([x for x, _, _ in sites[device]])
+        rows = [r for _, r, _ in sites[device]]
+        assert rows.count(0) == rows.count(1), device
+        assert abs(xs.mean() - np.mean([x for x, _, _ in sites["inp", "o1p"] + sites["inn", "o1n"]])) < 1e-6, device
+    assert sum(wf for _, _, wf in sites["inp", "o1p"]) == sum(wf for _, _, wf in sites["inn", "o1n"]) == 200
+    assert sum(wf for _, _, wf in sites["vcm", "o1p"]) == sum(wf for _, _, wf in sites["vcm", "o1n"]) == 14
+    assert all(gate == "vss" for gate, drain in sites if drain == "vss")
+
+
+def test_tail_row_has_the_diode_in_the_middle(primitives, opamp):
+    upper, _ = opamp.tail_rows()
+    sites, _ = finger_sites(primitives, opamp, [upper])
+    widths = {drain: sum(wf for _, _, wf in sites["nb", drain]) for drain in ("tail", "nb", "tc1", "tc2")}
+    assert widths == {"tail": 400, "nb": 40, "tc1": 160, "tc2": 160}
+    middle = np.mean([x for x, _, _ in sites["nb", "nb"]])
+    for drain in ("tail", "tc1", "tc2"):
+        assert abs(np.mean([x for x, _, _ in sites["nb", drain]]) - middle) < 1e-6, drain
+    gates = upper[0][3]
+    assert gates[0] == gates[-1] == "vss"
+
+
+def test_loads_are_common_centroid_per_pair(primitives, opamp):
+    sites, _ = finger_sites(primitives, opamp, opamp.load_rows())
+    widths = {key: sum(wf for _, _, wf in value) for key, value in sites.items()}
+    assert widths[("pb", "o1p")] == widths[("pb", "o1n")] == 8
+    assert widths[("cmp", "o1p")] == widths[("cmp", "o1n")] == 36
+    assert widths[("cmp", "cmp")] == widths[("cmr", "cmr")] == 32
+    assert widths[("pb", "pb")] == widths[("pb", "nb")] == widths[("pb", "ns")] == 16
+    for group in ([("pb", "o1p"), ("pb", "o1n")], [("cmp", "o1p"), ("cmp", "o1n")], [("cmp", "cmp"), ("cmr", "cmr")],
+                  [("pb", "pb"), ("pb", "nb"), ("pb", "ns")]):
+        centres = [np.mean([(x, r) for x, r, _ in sites[device]], axis=0) for device in group]
+        assert np.allclose(centres, centres[0]), group
+
+
+def test_capacitor_sides_and_centroids(opamp):
+    grid = opamp.mim_grid()
+    groups = defaultdict(list)
+    for site, unit in grid.items():
+        groups[unit].append(site)
+    assert len(groups[("o1p", "ccp")]) == len(groups[("o1n", "ccn")]) == 23
+    assert len(groups[("senp", "cms")]) == len(groups[("senn", "cms")]) == 5
+    columns = 1 + max(c for c, _ in grid)
+    rows = 1 + max(r for _, r in grid)
+    assert len(groups[("vss", "vss")]) == 2 * (columns + rows) - 4
+    centre = np.array([(columns - 1) / 2, (rows - 1) / 2])
+    for unit in (("o1p", "ccp"), ("o1n", "ccn"), ("senp", "cms"), ("senn", "cms")):
+        offset = np.mean(groups[unit], axis=0) - centre
+        assert np.all(np.abs(offset) <= 0.5 / len(groups[unit]) + 1.5 / 23 * (unit[1] != "cms") + 1e-9), unit
+
+
+def test_resistor_lengths(opamp):
+    length, units = defaultdict(float), defaultdict(int)
+    for runs in opamp.RES_ROWS:
+        for name, count, body, _, _ in runs:
+            length[name] += count * body
+            units[name] += count
+    assert units["rzpa"] == units["rzpb"] == units["rzna"] == units["rznb"] == 1
+    assert length["rzpa"] == length["rzna"] == 7.47
+    assert abs(length["rsp"] - 867) < 1e-9 and abs(length["rsn"] - 867) < 1e-9
+    assert units["rsp"] == units["rsn"]
+    assert length["rdc"] == 40
+
+
+def test_output_stage_devices_are_mirror_images(primitives, opamp):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell, _ = opamp.output_stage(layout)
+    for name in ("diff", "poly", "licon", "li", "nsdm", "psdm", "nwell"):
+        index = layout.layer(*primitives.LAYERS[name])
+        region = db.Region(cell.begin_shapes_rec(index))
+        axis = (region.bbox().left + region.bbox().right)
+        mirrored = region.transformed(db.Trans(db.Trans.M90, db.Vector(axis, 0)))
+        assert (region ^ mirrored).is_empty(), name
+
+
+def test_every_port_is_labelled_on_a_metal_of_the_top_cell(primitives, opamp):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = opamp.draw(layout)
+    labels = set()
+    for name in ("met1", "met2", "met3", "met4"):
+        index = layout.layer(*primitives.LAYERS[name + ".label"])
+        labels |= {shape.text.string for shape in top.shapes(index).each() if shape.is_text()}
+    assert labels == set(opamp.PORTS)
