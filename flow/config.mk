@@ -21,9 +21,17 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(BIQUAD_LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(BIQUAD_LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# power after calibration, read by the flow bench only
+export TYPICAL_LIB_FILES = $(BIQUAD_LIBERTY)/sky130_fd_sc_hd__tt_025C_1v80.lib
+
 # repair margins
 export SETUP_SLACK_MARGIN = 0
 export HOLD_SLACK_MARGIN = 0.1
+
+# clock tree
+# The tree is small and idles after calibration, so CTS takes its buffers from the smaller clock cells. With
+# clkbuf_16 alone the engine drew 0.059 mW after calibration, most of it in the buffers ahead of the gate.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
 
 # floorplan
 export CORE_UTILIZATION = 65

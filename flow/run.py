@@ -14,6 +14,7 @@ FLOW = ROOT / "flow"
 CONFIG = FLOW / "config.mk"
 SDC = FLOW / "cal_engine.sdc"
 STA = FLOW / "sta.tcl"
+POWER = FLOW / "power.tcl"
 
 
 class FlowError(Exception):
@@ -78,18 +79,21 @@ def number(text, pattern, source):
     return float(matches[0])
 
 
-def time_corner(corner, liberty, results, timing):
-    log = timing / f"{corner}.log"
-    environment = dict(os.environ, LIBERTY=liberty, ODB=str(results / "6_final.odb"),
-                       SDC=str(SDC), SPEF=str(results / "6_final.spef"))
+def run_openroad(openroad, script, log, **settings):
     for name in ("ODB", "SPEF"):
-        read_file(Path(environment[name]))
+        read_file(Path(settings[name]))
     with open(log, "w") as stream:
-        result = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(STA)],
-                                env=environment, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\[?ERROR", text, re.MULTILINE):
-        raise FlowError(f"timing at the {corner} corner failed (exit {result.returncode}), see {log}")
+        result = subprocess.run([openroad, "-exit", "-no_init", "-threads", "1", str(script)],
+                                env=dict(os.environ, **settings), stdout=stream, stderr=subprocess.STDOUT)
+    return result.returncode, log.read_text(errors="replace")
+
+
+def time_corner(openroad, corner, liberty, results, timing):
+    log = timing / f"{corner}.log"
+    returncode, text = run_openroad(openroad, STA, log, LIBERTY=liberty, ODB=str(results / "6_final.odb"),
+                                    SDC=str(SDC), SPEF=str(results / "6_final.spef"))
+    if returncode != 0 or re.search(r"^\[?ERROR", text, re.MULTILINE):
+        raise FlowError(f"timing at the {corner} corner failed (exit {returncode}), see {log}")
     unannotated = number(text, r"^unannotated loaded drivers (\d+)$", log)
     if unannotated:
         raise FlowError(f"{int(unannotated)} loaded drivers have no parasitics at the {corner} corner, see {log}")
@@ -99,8 +103,31 @@ def time_corner(corner, liberty, results, timing):
     return setup, hold
 
 
+def engine_power(openroad, gate, liberty, results, timing):
+    log = timing / f"power_{gate}.log"
+    returncode, text = run_openroad(openroad, POWER, log, GATE=gate, LIBERTY=liberty,
+                                    ODB=str(results / "6_final.odb"), SDC=str(SDC),
+                                    SPEF=str(results / "6_final.spef"))
+    if returncode != 0 or re.search(r"^\[?ERROR", text, re.MULTILINE):
+        raise FlowError(f"power with the gate {gate} failed (exit {returncode}), see {log}")
+    rows = re.findall(r"^Total\s.*$", text, re.MULTILINE)
+    if len(rows) != 1:
+        raise FlowError(f"{log}: expected one Total row of the power report, found {len(rows)}")
+    fields = rows[0].split()[1:]
+    try:
+        internal, switching, leakage, total = (float(field) for field in fields[:4])
+    except ValueError:
+        raise FlowError(f"{log}: cannot read the Total row {rows[0]!r}")
+    if len(fields) != 5 or fields[4] != "100.0%" or total <= 0:
+        raise FlowError(f"{log}: cannot read the Total row {rows[0]!r}")
+    if abs(internal + switching + leakage - total) > 1e-3 * total:
+        raise FlowError(f"{log}: the Total row {rows[0]!r} does not add up")
+    return 1e3 * total
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Place and route cal_engine with OpenROAD-flow-scripts and time it.")
+    parser = argparse.ArgumentParser(
+        description="Place and route cal_engine with OpenROAD-flow-scripts, time it and report its power.")
     parser.add_argument("work", nargs="?", type=Path, help="work folder (default: $SIGNOFF_DIR)")
     arguments = parser.parse_args()
 
@@ -127,7 +154,8 @@ def main():
     timing.mkdir(parents=True)
     log.unlink(missing_ok=True)
 
-    names = ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", "SLOW_LIB_FILES", "FAST_LIB_FILES", "NUM_CORES"]
+    names = ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", "SLOW_LIB_FILES", "FAST_LIB_FILES", "TYPICAL_LIB_FILES",
+             "NUM_CORES", "OPENROAD_EXE"]
     variables = flow_variables(flow_home, orfs, names)
     results, reports, logs = (Path(variables[name]) for name in ("RESULTS_DIR", "REPORTS_DIR", "LOG_DIR"))
 
@@ -149,12 +177,16 @@ def main():
     klayout_markers = count_file(reports / "6_drc_count.rpt")
 
     # timing, one corner per session
-    slacks = {}
-    for corner in ("slow", "fast"):
-        liberty = variables[f"{corner.upper()}_LIB_FILES"]
-        if len(liberty.split()) != 1:
-            raise FlowError(f"expected one Liberty file for the {corner} corner, got {liberty}")
-        slacks[corner] = time_corner(corner, liberty, results, timing)
+    openroad = variables["OPENROAD_EXE"]
+    libraries = {}
+    for corner in ("slow", "fast", "typical"):
+        libraries[corner] = variables[f"{corner.upper()}_LIB_FILES"]
+        if len(libraries[corner].split()) != 1:
+            raise FlowError(f"expected one Liberty file for the {corner} corner, got {libraries[corner]}")
+    slacks = {corner: time_corner(openroad, corner, libraries[corner], results, timing) for corner in ("slow", "fast")}
+
+    # power after calibration, with the gate held closed and forced open
+    power = {gate: engine_power(openroad, gate, libraries["typical"], results, timing) for gate in ("held", "open")}
     print(f"flow: done in {time.monotonic() - start:.0f} s", file=sys.stderr)
 
     print(f"setup_slack_ns = {slacks['slow'][0]:.4f}")
@@ -165,6 +197,8 @@ def main():
     print(f"route_drc_errors = {route_errors}")
     print(f"antenna_nets = {antenna_nets}")
     print(f"klayout_drc_markers = {klayout_markers}")
+    print(f"engine_power_mw = {power['held']:.4f}")
+    print(f"engine_power_ungated_mw = {power['open']:.4f}")
 
 
 if __name__ == "__main__":

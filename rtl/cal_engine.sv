@@ -91,14 +91,26 @@ module cal_engine #(
     assign code_next[b] = |band;
   end
 
+  // clock gate
+  // The enable is latched while clk is low, so the gated clock cannot glitch. The gate closes after the edge that
+  // sets done and opens in the first low phase of clk after the reset clears done.
+  logic clk_enable;
+  logic clk_gated;
+
+  always_latch begin
+    if (!clk) clk_enable = !done;
+  end
+
+  assign clk_gated = clk & clk_enable;
+
   // synchroniser
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk_gated or negedge rst_n) begin
     if (!rst_n) cmp_sync <= 1'b0;
     else cmp_sync <= cmp;
   end
 
   // sequence
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk_gated or negedge rst_n) begin
     if (!rst_n) begin
       state <= SETTLE;
       fault <= 1'b0;

@@ -16,6 +16,7 @@ module cal_engine_tb;
   localparam int COUNT_NOMINAL = 125;
   localparam int TIMEOUT = 255;
   localparam int HOLD_CYCLES = 20;
+  localparam int GATED_CYCLES = 300;
   localparam logic [4:0] RESET_CODE = 5'd16;
 
   // divider length follows the largest quotient in the window
@@ -347,6 +348,59 @@ module cal_engine_tb;
     report(name);
   endtask
 
+  // every register of the engine
+  function automatic logic [127:0] engine_registers();
+    return 128'({dut.state, dut.fault, dut.settle_count, dut.count, dut.step, dut.divisor, dut.remainder,
+                 dut.quotient, dut.code_value, dut.cmp_sync, code, done, err, cal_en, int_rst});
+  endfunction
+
+  int gated_edges = 0;
+  always @(posedge dut.clk_gated) gated_edges++;
+
+  // Once done, cmp toggles every cycle for GATED_CYCLES, which would move cmp_sync on a running clock. The gated
+  // clock must stay low and no register may move, and a reset must then start a new calibration at next_count.
+  task automatic run_gated(input string name, input int count, input int next_count);
+    bit found, next_found;
+    logic [4:0] exp_code, next_code;
+    logic exp_err, next_err;
+    int rise_after, latch_edge, next_rise, next_latch, edges;
+    logic [127:0] held;
+    begin_case();
+    expect_count(name, count, found, exp_code, exp_err, rise_after, latch_edge);
+    expect_count(name, next_count, next_found, next_code, next_err, next_rise, next_latch);
+    if (found && next_found) begin
+      reset_engine(name, 1'b0);
+      run_sequence(name, rise_after, 0.5, NEVER, latch_edge, latch_edge, SETTLE_CYCLES, exp_err, exp_code);
+      held = engine_registers();
+      edges = gated_edges;
+      for (int k = 1; k <= GATED_CYCLES; k++) begin
+        #(PERIOD * 0.3) cmp = ~cmp;
+        @(posedge clk);
+        #1 check_outputs(name, latch_edge + k, exp_code, 1'b1, exp_err, 1'b0, 1'b0);
+        checks++;
+        if (engine_registers() !== held)
+          miss(name, $sformatf("registers moved %0d cycles after done", k));
+        checks++;
+        if (dut.clk_enable !== 1'b0 || dut.clk_gated !== 1'b0)
+          miss(name, $sformatf("gate enable %b and gated clock %b with clk high %0d cycles after done",
+                               dut.clk_enable, dut.clk_gated, k));
+      end
+      checks++;
+      if (gated_edges != edges)
+        miss(name, $sformatf("%0d gated clock edges in %0d cycles after done", gated_edges - edges,
+                             GATED_CYCLES));
+      reset_engine(name, 1'b0);
+      edges = gated_edges;
+      run_sequence(name, next_rise, 0.5, NEVER, next_latch + HOLD_CYCLES, next_latch, SETTLE_CYCLES, next_err,
+                   next_code);
+      checks++;
+      if (gated_edges - edges != next_latch)
+        miss(name, $sformatf("%0d gated clock edges up to the latch edge %0d", gated_edges - edges,
+                             next_latch));
+    end
+    report(name);
+  endtask
+
   // no unknown output from reset assertion on, sampled every quarter cycle
   task automatic run_reset_test(input string name, input int count);
     bit found;
@@ -480,6 +534,11 @@ module cal_engine_tb;
                  COUNT_NOMINAL);
     run_reset_in("reset in HOLD after a timeout", HOLD, "HOLD", NO_TRIP, 1'b0, SETTLE_CYCLES + TIMEOUT + 6,
                  COUNT_NOMINAL);
+
+    // clock held after done, then a new calibration
+    run_gated("gate after a calibration", COUNT_NOMINAL, COUNT_FAST);
+    run_gated("gate after a window fault", N_LO - 1, COUNT_SLOW);
+    run_gated("gate after a timeout", NO_TRIP, COUNT_NOMINAL);
 
     // every count and the timeout ran against a vector
     checks++;

@@ -1,4 +1,5 @@
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -102,3 +103,34 @@ def test_bad_vectors_fail_the_bench(bench_image, vector_file, tmp_path, how):
     done = run_bench(bench_image, *([] if how == "no plusarg" else [f"+vectors={path}"]))
     figures = re.findall(r"(?m)^failures = (\d+)$", done.stdout)
     assert done.returncode != 0 or (len(figures) == 1 and int(figures[0]) > 0), done.stdout[-2000:]
+
+
+def patched_image(tmp_path, patch):
+    copy = tmp_path / "engine"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "--no-backup-if-mismatch", "-d", str(copy),
+                              "-i", str(ROOT / "tests/faults" / patch)], capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    assert not re.search(r"offset|fuzz", applied.stdout), applied.stdout
+    image = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(copy / "rtl/cal_pkg.sv"),
+                    str(copy / "rtl/cal_engine.sv"), str(ROOT / "tb/cal_engine_tb.sv")],
+                   check=True, capture_output=True, text=True)
+    return image
+
+
+GATE_CASES = ["gate after a calibration", "gate after a window fault", "gate after a timeout"]
+
+
+@pytest.mark.parametrize("patch, cases", [
+    ("clock_runs_after_done.patch", GATE_CASES),
+    ("gate_closes_before_latch.patch", GATE_CASES),
+    ("err_without_reset_value.patch", ["reset test"]),
+    ("window_high_end_rejected.patch", ["window high end"]),
+])
+def test_engine_faults_fail_the_bench(vector_file, tmp_path, patch, cases):
+    done = run_bench(patched_image(tmp_path, patch), f"+vectors={vector_file}")
+    figures = re.findall(r"(?m)^failures = (\d+)$", done.stdout)
+    assert len(figures) == 1 and int(figures[0]) > 0, done.stdout[-2000:]
+    failed = done.stdout.splitlines()
+    assert all(f"FAIL {case}" in failed for case in cases), done.stdout[-2000:]
