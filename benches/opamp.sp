@@ -1,6 +1,5 @@
 * opamp: op-amp 2 integrator in place (x1) and unity-gain buffers started from vdd (x2) and from vss (x3)
 * An ideal 1 Mohm across each c2 only sets the dc point, which the outer loop sets in the filter.
-.include ../spice/opamp.sp
 
 .param cunits=52
 
@@ -165,6 +164,13 @@ let tcm0 = real(tcm[0])
 let gbw_mhz = mA[200]*fr[200]/1e6
 let pA = 180/pi*cph(ac1.adm)
 let adm_phase_deg = pA[200]
+* in-place gain above the band, near the top mode's crossover: grid points 224 and 240 (3.99 and 10.0 MHz), not interpolated
+let adm4_mhz = fr[224]/1e6
+let adm4_mag = mA[224]
+let adm4_phase_deg = pA[224]
+let adm10_mhz = fr[240]/1e6
+let adm10_mag = mA[240]
+let adm10_phase_deg = pA[240]
 * input admittance of one side against half the differential input, at 1 MHz
 let yin = (ac1.i(vgp) - ac1.i(vgn))/(ac1.v(inp) - ac1.v(inn))
 let cin_ff = imag(yin[200])/(2*pi*fr[200])*1e15
@@ -178,6 +184,12 @@ echo "tdm_dc = $&tdm0"
 echo "tcm_dc = $&tcm0"
 echo "gbw_mhz = $&gbw_mhz"
 echo "adm_phase_deg = $&adm_phase_deg"
+echo "adm4_mhz = $&adm4_mhz"
+echo "adm4_mag = $&adm4_mag"
+echo "adm4_phase_deg = $&adm4_phase_deg"
+echo "adm10_mhz = $&adm10_mhz"
+echo "adm10_mag = $&adm10_mag"
+echo "adm10_phase_deg = $&adm10_phase_deg"
 echo "cin_ff = $&cin_ff"
 echo "gin_us = $&gin_us"
 

@@ -24,6 +24,12 @@ SYNC_EDGES = 2
 UNIT_OHMS = 40e3 / 17
 UNIT_FARADS = 77.5e-15
 
+# a pole or zero beyond the op-amp's first is looked for from 20 MHz to 10 GHz. A pole below 20 MHz would leave the
+# crossover near 60 MHz little margin, and one beyond 10 GHz moves the phase at 4 MHz by under 0.03 deg.
+EXCESS_BOUNDS_HZ = (20e6, 10e9)
+# the phase points must agree on it within 5 %
+EXCESS_SPREAD = 0.05
+
 
 def predistorted_frequency(ideal_hz, error_pct):
     """f_set = 100 f_ideal / (100 + e), with e the corner error in percent measured before trim."""
@@ -46,11 +52,12 @@ def clamp_code(units):
 
 @dataclass(frozen=True)
 class OpAmp:
-    """Differential gain A(f) = A0 / ((1 + j f / p1) (1 + j f / p2)), input admittance and input noise."""
+    """Differential gain A(f) = A0 (1 + j f / z) / ((1 + j f / p1) (1 + j f / p2)), input admittance and input noise."""
 
     dc_gain: float
     pole1_hz: float
-    pole2_hz: float
+    pole2_hz: float = math.inf
+    zero_hz: float = math.inf
     input_farads: float = 0.0
     input_siemens: float = 0.0
     offset_v: float = 0.0
@@ -58,28 +65,49 @@ class OpAmp:
     noise_corner_hz: float = 0.0
 
     @classmethod
-    def from_bench(cls, gain_db, gbw_hz, phase_deg, at_hz=1e6, **rest):
-        """Two poles that give the bench's dc gain, and its gain and phase at at_hz."""
-        dc_gain = 10 ** (gain_db / 20)
-        lag = math.radians(-phase_deg)
-        if not 0 < lag < math.pi:
-            raise ValueError(f"phase {phase_deg} deg at {at_hz:g} Hz is not that of a two-pole amplifier")
+    def from_bench(cls, gain_db, gbw_hz, frequency, phase_deg, gbw_at_hz=1e6, **rest):
+        """A0 from the dc gain, p1 from the gain at gbw_at_hz, and one pole or zero beyond p1 from the phase.
 
-        def second_pole(pole1):
-            """The pole that makes up the phase at at_hz beyond the first pole's."""
-            return at_hz / math.tan(max(lag - math.atan(at_hz / pole1), 1e-9))
+        Beyond p1 the lag is atan(f / p2) for a pole and -atan(f / z) for a zero, so tan(lag) / f is 1 / p2 or -1 / z
+        at every frequency, and the mean over the phase points gives one or the other by its sign.
+        """
+        dc_gain = 10 ** (gain_db / 20)
+        frequency = np.asarray(frequency, dtype=float)
+        lag = -np.radians(phase_deg)
+        if not np.all((lag > 0) & (lag < math.pi)):
+            raise ValueError(f"phase {phase_deg} deg is not that of a lagging amplifier")
+
+        def excess(pole1):
+            return np.tan(lag - np.arctan(frequency / pole1)) / frequency
+
+        def amplifier(pole1):
+            slope = float(np.mean(excess(pole1)))
+            return cls(dc_gain, pole1, 1 / slope if slope > 0 else math.inf, -1 / slope if slope < 0 else math.inf, **rest)
 
         def gain_error(log_pole1):
-            pole1 = math.exp(log_pole1)
-            gain = dc_gain / ((1 + 1j * at_hz / pole1) * (1 + 1j * at_hz / second_pole(pole1)))
-            return math.log(abs(gain) * at_hz / gbw_hz)
+            return math.log(abs(amplifier(math.exp(log_pole1)).gain(gbw_at_hz)) * gbw_at_hz / gbw_hz)
 
-        pole1 = math.exp(optimize.brentq(gain_error, math.log(at_hz / dc_gain / 100), math.log(at_hz * 0.999)))
-        return cls(dc_gain, pole1, second_pole(pole1), **rest)
+        pole1 = math.exp(optimize.brentq(gain_error, math.log(gbw_at_hz / dc_gain / 100), math.log(gbw_at_hz * 0.999)))
+        slopes = excess(pole1)
+        slope = float(np.mean(slopes))
+        if np.any(np.abs(slopes - slope) > EXCESS_SPREAD * abs(slope)):
+            lags = ", ".join(f"{math.degrees(math.atan(each * at)):.3f} deg at {at:.4g} Hz" for each, at in zip(slopes, frequency))
+            raise ValueError(f"the lag beyond the first pole ({lags}) is not that of one pole or zero")
+        low, high = EXCESS_BOUNDS_HZ
+        place = 1 / abs(slope) if slope else math.inf
+        if not low < place < high:
+            kind = "second pole" if slope > 0 else "zero"
+            raise ValueError(f"the phase beyond the first pole puts a {kind} at {place:.4g} Hz, outside {low:g} to {high:g} Hz")
+        return amplifier(pole1)
 
     def gain(self, frequency):
         frequency = np.asarray(frequency, dtype=float)
-        return self.dc_gain / ((1 + 1j * frequency / self.pole1_hz) * (1 + 1j * frequency / self.pole2_hz))
+        return (self.dc_gain * (1 + 1j * frequency / self.zero_hz)
+                / ((1 + 1j * frequency / self.pole1_hz) * (1 + 1j * frequency / self.pole2_hz)))
+
+    def excess_lag_deg(self, frequency):
+        """Phase lag beyond the first pole's, from the second pole and the zero."""
+        return math.degrees(math.atan(frequency / self.pole2_hz) - math.atan(frequency / self.zero_hz))
 
     def input_admittance(self, frequency):
         return self.input_siemens + 2j * np.pi * np.asarray(frequency, dtype=float) * self.input_farads

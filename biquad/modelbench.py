@@ -20,6 +20,8 @@ HELD = ("inp", "inn", "v1p", "v1n", "y1p", "y1n", "v2p", "v2n", "y2p", "y2n", "v
 # drive pairs of the half circuit: the first node of each is on the side of s1 = v1n
 PAIRS = {"in": ("inp", "inn"), "o1": ("y1p", "y1n"), "o2": ("y2p", "y2n"), "s1": ("v1n", "v1p"), "s2": ("v2n", "v2p")}
 MEASURE_HZ = 1e6
+# the op-amp bench's in-place gain near the top mode's crossover, by figure prefix
+OPAMP_PHASE_POINTS = ("adm4", "adm10")
 TRIP_STEP_V = 0.6
 EDGE_CODES = (0, model.CODES - 1)
 RELEASE_S = 20e-9
@@ -61,9 +63,9 @@ def block_deck(root, bench, header, netlist):
 
 
 def opamp_inputs(log):
-    values = figures(log, ["gain_db", "gbw_mhz", "adm_phase_deg", "cin_ff", "gin_us", "offset_mv", "noise_nv",
-                           "noise_1k_nv"], "the op-amp bench")
-    return values
+    points = [f"{point}_{part}" for point in OPAMP_PHASE_POINTS for part in ("mhz", "mag", "phase_deg")]
+    return figures(log, ["gain_db", "gbw_mhz", *points, "cin_ff", "gin_us", "offset_mv", "noise_nv", "noise_1k_nv"],
+                   "the op-amp bench")
 
 
 def comparator_inputs(log):
@@ -151,9 +153,17 @@ def network_from(y):
 
 def opamp_from(values):
     white, corner = model.OpAmp.noise_terms(values["noise_1k_nv"] * 1e-9, 1e3, values["noise_nv"] * 1e-9, 1e5)
-    return model.OpAmp.from_bench(values["gain_db"], values["gbw_mhz"] * 1e6, values["adm_phase_deg"],
+    frequency = [values[f"{point}_mhz"] * 1e6 for point in OPAMP_PHASE_POINTS]
+    phase = [values[f"{point}_phase_deg"] for point in OPAMP_PHASE_POINTS]
+    return model.OpAmp.from_bench(values["gain_db"], values["gbw_mhz"] * 1e6, frequency, phase,
                                   input_farads=values["cin_ff"] * 1e-15, input_siemens=values["gin_us"] * 1e-6,
                                   offset_v=values["offset_mv"] * 1e-3, noise_white=white, noise_corner_hz=corner)
+
+
+def opamp_gain_error_pct(opamp, values):
+    """The model's gain magnitude against the bench's at the phase points, the larger error in percent."""
+    errors = [abs(opamp.gain(values[f"{point}_mhz"] * 1e6)) / values[f"{point}_mag"] - 1 for point in OPAMP_PHASE_POINTS]
+    return 100 * max(errors, key=abs)
 
 
 def launch_cycles(root):
@@ -262,8 +272,14 @@ def main(argv):
     print(f"c_lead_ff = {network.c_lead * 1e15:.2f}")
     print(f"c_node1_ff = {network.c_node[0] * 1e15:.2f}")
     print(f"c_node2_ff = {network.c_node[1] * 1e15:.2f}")
-    print(f"opamp_pole1_hz = {part.opamps[0].pole1_hz:.5g}")
-    print(f"opamp_pole2_hz = {part.opamps[0].pole2_hz:.5g}")
+    opamp = part.opamps[0]
+    print(f"opamp_pole1_hz = {opamp.pole1_hz:.5g}")
+    if math.isfinite(opamp.pole2_hz):
+        print(f"opamp_p2_mhz = {opamp.pole2_hz / 1e6:.2f}")
+    if math.isfinite(opamp.zero_hz):
+        print(f"opamp_zero_mhz = {opamp.zero_hz / 1e6:.2f}")
+    print(f"opamp_excess_4mhz_deg = {opamp.excess_lag_deg(4e6):.4f}")
+    print(f"opamp_gain_err_pct = {opamp_gain_error_pct(opamp, inputs['opamp']):.3f}")
     if options.inputs_only:
         report(part)
         return

@@ -79,8 +79,13 @@ def spreads(parts):
     found = {}
     for name in table[0]:
         values = np.array([row[name] for row in table], dtype=float)
-        # an input that no sample moves (an ideal op-amp's infinite bandwidth) is kept as it is
-        found[name] = (float(values[0]), 0.0) if np.all(values == values[0]) else (float(values.mean()), float(values.std(ddof=1)))
+        # an input that no sample moves (an ideal op-amp's bandwidth, an absent second pole or zero) is kept as it is
+        if np.all(values == values[0]):
+            found[name] = (float(values[0]), 0.0)
+        elif np.all(np.isfinite(values)):
+            found[name] = (float(values.mean()), float(values.std(ddof=1)))
+        else:
+            raise SweepError(f"{name} is infinite in some samples only")
     return found
 
 

@@ -63,14 +63,87 @@ def test_mid_code_corner():
 def test_opamp_from_bench_recovers_its_poles():
     known = model.OpAmp(dc_gain=5000, pole1_hz=16e3, pole2_hz=300e6)
     at = known.gain(1e6)
-    rebuilt = model.OpAmp.from_bench(20 * math.log10(5000), abs(at) * 1e6, math.degrees(np.angle(at)))
+    rebuilt = model.OpAmp.from_bench(20 * math.log10(5000), abs(at) * 1e6, [1e6], [math.degrees(np.angle(at))])
     assert rebuilt.pole1_hz == pytest.approx(16e3, rel=1e-6)
     assert rebuilt.pole2_hz == pytest.approx(300e6, rel=1e-4)
 
 
 def test_opamp_rejects_a_leading_phase():
     with pytest.raises(ValueError):
-        model.OpAmp.from_bench(74, 80e6, 10)
+        model.OpAmp.from_bench(74, 80e6, [1e6], [10])
+
+
+# the op-amp bench's grid points 224 and 240 of 40 a decade from 10 Hz
+BENCH_POINTS = {"adm4": 10 ** 6.6, "adm10": 1e7}
+
+
+def bench_figures(opamp):
+    """The op-amp bench's figures for a known op-amp."""
+    at_1mhz = complex(opamp.gain(1e6))
+    values = {"gain_db": 20 * math.log10(opamp.dc_gain), "gbw_mhz": abs(at_1mhz), "cin_ff": 1000.0, "gin_us": 0.7,
+              "offset_mv": 0.0, "noise_nv": 16.0, "noise_1k_nv": 99.0}
+    for name, frequency in BENCH_POINTS.items():
+        gain = complex(opamp.gain(frequency))
+        values.update({f"{name}_mhz": frequency / 1e6, f"{name}_mag": abs(gain), f"{name}_phase_deg": math.degrees(np.angle(gain))})
+    return values
+
+
+def bench_log(values):
+    return "".join(f"{name} = {value:.5g}\n" for name, value in values.items())
+
+
+@pytest.mark.parametrize("pole2", [60e6, 150e6, 400e6])
+def test_second_pole_from_the_bench_phase(pole2):
+    known = model.OpAmp(dc_gain=5012, pole1_hz=16.5e3, pole2_hz=pole2)
+    values = modelbench.opamp_inputs(bench_log(bench_figures(known)))
+    rebuilt = modelbench.opamp_from(values)
+    assert rebuilt.pole1_hz == pytest.approx(16.5e3, rel=1e-3)
+    assert rebuilt.pole2_hz == pytest.approx(pole2, rel=0.01)
+    assert rebuilt.zero_hz == math.inf
+    assert rebuilt.excess_lag_deg(4e6) == pytest.approx(math.degrees(math.atan(4e6 / pole2)), rel=0.01)
+    assert modelbench.opamp_gain_error_pct(rebuilt, values) == pytest.approx(0, abs=0.01)
+
+
+def test_leading_phase_gives_a_zero():
+    known = model.OpAmp(dc_gain=5012, pole1_hz=16.5e3, zero_hz=200e6)
+    rebuilt = modelbench.opamp_from(modelbench.opamp_inputs(bench_log(bench_figures(known))))
+    assert rebuilt.zero_hz == pytest.approx(200e6, rel=0.01)
+    assert rebuilt.pole2_hz == math.inf
+    assert rebuilt.excess_lag_deg(4e6) == pytest.approx(-math.degrees(math.atan(4e6 / 200e6)), rel=0.01)
+
+
+@pytest.mark.parametrize("changes", [dict(pole2_hz=12e6), dict(pole2_hz=1e15), dict(zero_hz=15e6), dict(zero_hz=50e9),
+                                     dict(pole2_hz=250e6, zero_hz=250e6)])
+def test_fit_at_its_bound_fails(changes):
+    known = model.OpAmp(dc_gain=5012, pole1_hz=16.5e3, **changes)
+    with pytest.raises(ValueError, match="outside"):
+        modelbench.opamp_from(bench_figures(known))
+
+
+def test_two_singularities_are_not_one():
+    # they lag 4 MHz as one pole at 103 MHz would, and 10 MHz as one at 120 MHz
+    known = model.OpAmp(dc_gain=5012, pole1_hz=16.5e3, pole2_hz=20e6, zero_hz=25e6)
+    with pytest.raises(ValueError, match="not that of one pole"):
+        modelbench.opamp_from(bench_figures(known))
+
+
+def test_phase_points_swapped_fail():
+    values = bench_figures(model.OpAmp(dc_gain=5012, pole1_hz=16.5e3, pole2_hz=150e6))
+    crossed = dict(values, adm4_phase_deg=values["adm10_phase_deg"], adm10_phase_deg=values["adm4_phase_deg"])
+    with pytest.raises(ValueError):
+        modelbench.opamp_from(crossed)
+
+
+@pytest.mark.parametrize("name", ["adm4_mhz", "adm4_phase_deg", "adm10_mag", "adm10_phase_deg"])
+@pytest.mark.parametrize("broken", [None, "-8x.6", "nan"])
+def test_missing_or_garbled_phase_point_fails(name, broken):
+    values = bench_figures(model.OpAmp(dc_gain=5012, pole1_hz=16.5e3, pole2_hz=150e6))
+    log = bench_log(values)
+    line = f"{name} = {values[name]:.5g}\n"
+    assert line in log
+    log = log.replace(line, "" if broken is None else f"{name} = {broken}\n")
+    with pytest.raises(BenchError):
+        modelbench.opamp_inputs(log)
 
 
 def test_noise_terms_recover_floor_and_corner():
@@ -320,6 +393,16 @@ def test_yield_spreads_and_rebuild():
     assert rebuilt.network.c_bank_extra == network.c_bank_extra
     with pytest.raises(yieldsweep.SweepError):
         yieldsweep.spreads(parts[:1])
+
+
+def test_yield_spreads_refuse_a_pole_in_some_samples_only():
+    replica = model.Replica(c_rep=8.7e-12, drive_a=1.2e-6, trip_v=0.55)
+    opamps = [model.OpAmp(dc_gain=5012, pole1_hz=16.5e3, pole2_hz=150e6), model.OpAmp(dc_gain=5012, pole1_hz=16.5e3, zero_hz=400e6)]
+    parts = [model.Part(bare_network(), (opamp, opamp), replica, model.Count(0.08)) for opamp in opamps]
+    with pytest.raises(yieldsweep.SweepError):
+        yieldsweep.spreads(parts)
+    for part in (parts[0], parts[1]):
+        assert yieldsweep.spreads([part, part])["opamp.zero_hz"][1] == 0.0
 
 
 def test_yield_sweep_is_repeatable():
