@@ -2,13 +2,13 @@ PYTHON ?= python3
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CROSSINGS := ss_cold_rc_typical,ff_hot_1v7,ss_hot_rc_low,ff_cold_rc_high,tt_cold_rc_low
-MISMATCH_RUN := signoff sim signoff/biquad.toml cal --corner ss_cold,ff_hot --samples 10 -j 4 --out build/mismatch
-CROSSING_RUN := signoff sim benches/crossings.toml opamp comparator bias cal --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
+CROSSINGS := ss_cold_rc_typical,ff_hot_1v7,ss_hot_rc_low,ff_cold_rc_high,tt_cold_rc_low,tt_hot_rc_high
+MISMATCH_RUN := signoff sim signoff/biquad.toml cal --corner tt,ss_cold,ff_hot --samples 5 -j 8 --out build/mismatch
+CROSSING_RUN := signoff sim benches/crossings.toml opamp comparator bias cal --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings
 EARLY_RUN := signoff sim benches/crossings.toml cal_early --corner tt --samples 0 --out build/crossings_early
 # each sample's latched code and corner, which the summary gives only as a range
 SAMPLE_FIGURES = for log in $$(ls -v $(1)/spec/cal/*/command.log); do echo "$$(basename $$(dirname $$log)): $$(grep -E '^(code|corner_err_pct) = ' $$log | tr '\n' ' ')"; done
-YIELD_RUN := signoff sim benches/yield.toml model_inputs --corner tt,ss_cold,ff_hot --samples 10 -j 4 --out build/yield
+YIELD_RUN := signoff sim benches/yield.toml model_inputs --corner tt,ss_cold,ff_hot --samples 10 -j 8 --out build/yield
 YIELD_SWEEP := $(PYTHON) -m biquad.yieldsweep build/yield
 SCHEMATIC_RUN := signoff sim signoff/biquad.toml cal thd q noise stb --corner tt,ss_cold,ff_hot --schematic -j 6 --out build/schematic
 RESPONSE_RUN := signoff sim signoff/biquad.toml model --corner tt --samples 0 --out build/response
@@ -20,14 +20,15 @@ all: build
 
 build: build/cal_engine.vvp layout
 
-layout: build/gds/rc_array.gds
+layout: build/gds/rc_array.gds build/gds/opamp.gds
 
-build/gds/rc_array.gds: $(wildcard layout/*.py) | deps
-	$(PYTHON) layout/rc_array.py $@
+build/gds/%.gds: layout/%.py layout/primitives.py | deps
+	$(PYTHON) layout/$*.py $@
 
-# the committed picture of the array, remade from the script
-layout-png: build/gds/rc_array.gds
-	$(PYTHON) layout/rc_array.py --png doc/rc_array.png $<
+# the committed pictures, remade from the scripts
+layout-png: build/gds/rc_array.gds build/gds/opamp.gds
+	$(PYTHON) layout/rc_array.py --png doc/rc_array.png build/gds/rc_array.gds
+	$(PYTHON) layout/opamp.py --png doc/opamp.png build/gds/opamp.gds
 
 build/cal_engine.vvp: rtl/cal_pkg.sv rtl/cal_engine.sv
 	mkdir -p build
@@ -94,7 +95,8 @@ spectra: build deps
 response: build deps
 	mkdir -p results
 	$(RESPONSE_RUN) 2>&1 | tee build/response.log
-	{ echo "# $$ $(RESPONSE_RUN) (rc_array extracted from its layout)"; cat build/response/spec/model/tt/ac_codes.csv; } > results/ac_tt.csv
+	netlist=$$($(PYTHON) -m biquad.plots netlist build/response.log) && \
+	{ echo "# $$ $(RESPONSE_RUN) ($$netlist)"; cat build/response/spec/model/tt/ac_codes.csv; } > results/ac_tt.csv
 
 # the datasheet's plots, from the committed records alone
 datasheet: layout-png deps

@@ -146,18 +146,30 @@ def read_spectrum(path, unit, names):
 
 # signoff sim records
 
+# the cells that have a layout, in the order that records name them
+DRAWN = ("opamp", "rc_array")
+
 def netlist(line):
-    """Which array netlist a 'Not a sign-off.' line of signoff sim says was used."""
+    """Which drawn cells a 'Not a sign-off.' line of signoff sim says were extracted, and which were not."""
     match = re.match(r"Not a sign-off\. (.+?); runs in ", line)
     if not match:
         raise RecordError(f"not the closing line of signoff sim: {line!r}")
     words = match[1]
     if words.startswith("Schematic of "):
-        cells = [cell.strip() for cell in words.removeprefix("Schematic of ").split(",")]
-        return "rc_array from its schematic" if "rc_array" in cells else "rc_array extracted from its layout"
-    if words in ("Extracted netlists", "Configured netlists"):
-        return "rc_array extracted from its layout"
-    raise RecordError(f"unknown netlist in {line!r}")
+        schematic = {cell.strip() for cell in words.removeprefix("Schematic of ").split(",")}
+    elif words in ("Extracted netlists", "Configured netlists"):
+        schematic = set()
+    else:
+        raise RecordError(f"unknown netlist in {line!r}")
+    extracted = [cell for cell in DRAWN if cell not in schematic]
+    plain = [cell for cell in DRAWN if cell in schematic]
+    parts = []
+    if extracted:
+        parts.append(" and ".join(extracted) + (" extracted from its layout" if len(extracted) == 1
+                                                  else " extracted from their layouts"))
+    if plain:
+        parts.append(" and ".join(plain) + (" from its schematic" if len(plain) == 1 else " from their schematics"))
+    return ", ".join(parts)
 
 
 def read_runs(path):
@@ -180,6 +192,15 @@ def read_runs(path):
         if not run.netlist:
             raise RecordError(f"{path}: '{run.command}' has no closing 'Not a sign-off.' line, so it did not finish")
     return runs
+
+
+def log_netlist(path):
+    """The netlist words of the one closing line in a signoff sim log."""
+    path = Path(path)
+    closing = [line for line in path.read_text().splitlines() if line.startswith("Not a sign-off.")] if path.is_file() else []
+    if len(closing) != 1:
+        raise RecordError(f"{path}: {len(closing)} closing 'Not a sign-off.' lines, one expected")
+    return netlist(closing[0])
 
 
 def option(command, name):
@@ -396,9 +417,12 @@ def main(argv):
         one.add_argument("png")
         if kind == "corner":
             one.add_argument("--nominal", action="append", default=[], help="more records with 'cal CORNER:' lines")
+    kinds.add_parser("netlist", help="the netlist words of a signoff sim log").add_argument("log")
     args = parser.parse_args(argv)
     try:
-        if args.kind == "corner":
+        if args.kind == "netlist":
+            print(log_netlist(args.log))
+        elif args.kind == "corner":
             plot_corner(args.record, args.png, args.nominal)
         else:
             {"ac": plot_ac, "thd": plot_thd, "noise": plot_noise}[args.kind](args.record, args.png)

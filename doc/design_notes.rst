@@ -204,6 +204,47 @@ Resistor channel pads
    Two tracks of one net in neighbouring slots of the resistor channel put their via2 pads 0.05 um apart (met2.2 in
    both decks). The channel fills met2 between pads of one net that lie less than 0.8 um apart.
 
+Drawn op-amp
+------------
+
+The op-amp is one cell of 151 by 154 um (0.0232 mm2), drawn by its own script from the same primitives as the
+array. The MIM block (23 Miller units and 5 sense-bypass units a side, the sides interleaved in point-mirrored pairs,
+inside a vss dummy ring) and the res_high_po block sit above a strip of met4 rails that carries every port label,
+and the transistors hang below the rails. The input pair and its start-up pair are a two-dimensional common
+centroid with dummies, the tail, CMFB tails and bias diode share one interdigitated row with the diode in the middle,
+and the second stage is drawn as two halves mirrored about the cell's vertical axis. The area is about 16 % above
+the plan's 0.02 mm2, mostly in the MIM block's dummy ring and the rail strip.
+
+Latch-up spacing in tall rows
+   Magic's LU.2 rule flagged 102 places where n-diffusion lay more than 15 um from a substrate tap: the taps ran on
+   one side of the rows only, and the input pair's fingers were 25 um and the tail's 20 um tall. A second li-only
+   tap now runs under the gates of every row with fingers taller than 13.5 um, and the input pair was redrawn with
+   12.5 um fingers.
+
+Gate contacts of the long PMOS
+   In the L = 2 um PMOS rows the gate contact of each finger sat 0.19 um from the p-diffusion, where the kit asks
+   0.235 um (licon.9 and psdm.5a in Magic, 66 places). The contact now sits 0.32 um below the diffusion.
+
+Resistor block implant
+   The resistor block's psdm stopped 0.345 um short of its substrate tap's psdm, under the 0.38 um of psdm.1 in
+   KLayout's deck. One psdm now covers both.
+
+Capacitor centroids
+   A checkerboard of the two sides left each side's centroid off the block's centre, which the layout test caught.
+   The sides are now placed in point-mirrored pairs, with one mixed pair near the centre for each side's odd unit.
+   With an odd count and no centre site an exact common centroid cannot be drawn, and each side's centroid stays
+   0.065 of a unit pitch (Miller) and 0.1 (sense bypass) from the centre.
+
+The op-amp's second pole
+   The model's op-amp was fitted from its gain and phase at 1 MHz, where the lag beyond the first pole is too small
+   to read, and the fit returned a second pole at 1e15 Hz at every corner. The op-amp bench now prints the in-place
+   gain and phase at 4 and 10 MHz, and the fit takes one pole or zero beyond the first pole from the phase there,
+   and fails when it lies outside 20 MHz to 10 GHz or when the two points disagree by more than 5 %. The bench shows
+   no second pole in that range. The phase leads the first pole's by 0.5 to 1.9 degrees at 4 MHz, from the
+   left-half-plane zero of the 1 kOhm nulling resistor, and the fit gives a zero at 120 MHz (ss_cold) to 420 MHz
+   (ff_hot). The model's gain then lies 1.1 to 1.5 % above the bench's at 10 MHz, where the output pole begins to
+   show, and 0.2 % above at 4 MHz.
+
 Model and engine
 ----------------
 
@@ -235,6 +276,18 @@ Rounding divider of the engine
    is now the count of 31 quotient thresholds that the quotient reaches, computed at elaboration. A scratch
    testbench compared the old and new code for all 4,096 quotients with no difference. The engine has 407 cells
    after synthesis, and its worst path between registers leaves 22.5 ns of slack.
+
+Engine clock gate
+   The engine's clock ran on after calibration, and OpenROAD's power report on the routed block gave 0.22 mW at
+   the typical library with the state held. A latch that passes !done while clk is low, and an AND, now gate the
+   engine's flops, so only the gate and the clock root toggle once done is high. With CTS free to use clkbuf_16,
+   the held figure was 0.059 mW, most of it the always-running root and four delay buffers that balance the latch
+   against the gated tree. With clkbuf_2 to clkbuf_8 it is 0.030 mW (0.205 mW with the gate forced open), and the
+   slacks improved slightly. The first power script put case analysis on the latch's output, which made
+   report_power crash in this OpenROAD (exit 139 in its activity search). The script now disables the AND's clock
+   arc instead and refuses to report unless no flop is clocked with the gate held and every flop is clocked with
+   it open. A first testbench case counted only rising gated edges and would have passed a gated clock stuck high,
+   so the case also checks the gated clock's level while clk is high.
 
 Unknown test in the engine testbench
    Icarus 13 returned 1 from $isunknown on a concatenation of known wires, so the reset test flagged outputs that

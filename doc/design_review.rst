@@ -3,10 +3,12 @@ Design review
 
 The architecture was reviewed before design work by reviewers who had the specification and the plan only. Each
 finding below names the failing case, its severity, the fix taken into the design, and the test or run that covers
-it. Findings 11 to 15 come from a reading of the first transistor-level circuit against the plan, and findings 16
-to 18 from a review of the plan's second revision. More faults were found by the circuit's own benches and are
-listed after the table. The cal, thd, q, noise and stb benches simulate the extracted netlist of the drawn RC array,
-and a covering run on it is marked (extracted array).
+it. Findings 11 to 15 come from a reading of the first transistor-level circuit against the plan, findings 16 to 18
+from a review of the plan's second revision, and findings 19 to 24 from a review of the signed-off circuit and of the
+plan's third revision (the drawn op-amp and the octave modes). More faults were found by the circuit's own benches
+and are listed after the table. The cal, thd, q, noise, stb and model benches simulate the extracted netlists of the
+drawn op-amp and RC array, and a covering run on them is marked (extracted op-amp and array), or (extracted array)
+where it was made before the op-amp was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -144,6 +146,63 @@ and a covering run on it is marked (extracted array).
      - serious
      - Not applicable: vcm is 0.8 V and every switch body is at vss, so no isolated well is used.
      - Rows startup, corner and pm_cm, pm_dm at codes 0 and 31 (``cal``, ``stb``, extracted array).
+   * - 19
+     - The lead capacitor across R2 gives a lead of Cz / C(k), which follows the code and not the RC, while the
+       op-amps' lag follows their crossover. After calibration the two spreads add at ss_cold and ff_hot. At 1 MHz
+       this costs -1.85 to +0.38 % of Q. In a 4 MHz mode it would cost about -5 to +1.6 % of Q, and as much of the
+       corner, unseen by the replica.
+     - serious
+     - For the octave modes, a lead that follows C(k) (a small lead bank across each R2 segment, switched by the
+       code's upper bits), sized with the model once its op-amp carries a second pole. A resistor in series with
+       each integrating capacitor was rejected, because its pole near 185 MHz in each op-amp's feedback factor
+       costs 17 to 23 degrees of margin.
+     - Not built yet. It is built with the octave modes, and the corner and Q rows per mode will cover it. At
+       1 MHz, row q at codes 0, 16 and 31 (``q``, extracted op-amp and array).
+   * - 20
+     - A second, faster op-amp core for the top mode doubles the filter op-amps' power to about 6 mW against
+       4.5 mW, and its idle input pair leaves 0.9 pF on each summing node in every mode.
+     - serious
+     - No faster core. The top mode rests on the lead of finding 19 and the present op-amp.
+     - Not built yet. The power figure per mode at tt will cover it when the octave modes are built. Today row
+       power (``cal``) holds the 1 MHz filter.
+   * - 21
+     - Segment switches sized for Ron / R of 0.7 % at ss_cold put about 860 um of NMOS on each first summing node,
+       about 1 pF more in the 1 MHz mode, and move Q at ff_hot, code 0 toward +1.5 to 2 %.
+     - serious
+     - The replica's drive switch is built from the same finger at the same gate and source voltages, so it carries
+       the segment's Ron / R. The ratio can then be 1.5 to 2 % at ss_cold, three times less width. The lead and the
+       engine's constants are set once the segments exist.
+     - Not built yet. It is built with the octave modes, and rows pm_dm, pm_cm, q and corner in the 1 MHz mode
+       with the mode rows will cover it.
+   * - 22
+     - With a plain 10 kOhm top mode, the loop's droop and Q put that mode's C_MID near 46 units, so ss_cold needs
+       code 0 or 1 and the hot, passives-high corner clamps at code 0.
+     - serious
+     - Each mode's segment combination is chosen so that its C_MID lands near mid-bank after the droop, for example
+       10 kOhm in parallel with 80 kOhm in the top mode.
+     - Not built yet. It is built with the octave modes and covered by the mode rows at ss_cold and ff_hot and by
+       the crossings per mode. Today ``make crossings`` runs the hot, passives-high crossing (corner
+       tt_hot_rc_high) in the 1 MHz mode, recorded in results/crossings.txt.
+   * - 23
+     - The engine's clock runs on after calibration. OpenROAD's power report on the routed engine gives 0.22 mW at
+       the typical library with its state held, 7 % on top of the figure of row power, which counts the analog
+       supply and vref only.
+     - moderate
+     - The engine gates its own clock once done. The flow bench prints the engine's power after calibration, and
+       the datasheet adds it to the analog figure.
+     - The project's row engine_power on the flow bench's engine_power_mw (``flow``), the engine testbench's
+       checks that no register moves and the gated clock stays low while done is held, the planted case
+       clock_runs_after_done, and the datasheet's power line.
+   * - 24
+     - The model's two-pole fit of the op-amp returned a second pole at 1e15 Hz at every corner, because it read the
+       lag beyond the first pole at 1 MHz, where it is too small to fit.
+     - moderate
+     - The pole or zero beyond the first pole comes from the op-amp bench's phase at 4 and 10 MHz, and a fit that
+       runs into its bounds (20 MHz to 10 GHz) fails. The bench shows a left-half-plane zero of the nulling
+       resistor there, 120 to 420 MHz over the corners, and no second pole below it.
+     - Row model (``model``, extracted op-amp and array), which prints the fitted pole or zero, and
+       ``tests/test_model.py``, which recovers a known second pole and a known zero and fails fits beyond the
+       bounds.
 
 Found in simulation
 -------------------

@@ -101,9 +101,23 @@ def test_spectrum_record(tmp_path):
 # signoff sim records
 
 def test_netlist_words():
-    assert plots.netlist(CLOSING) == "rc_array extracted from its layout"
+    assert plots.netlist(CLOSING) == "rc_array extracted from its layout, opamp from its schematic"
     assert plots.netlist("Not a sign-off. Schematic of opamp, rc_array, comparator, bias; runs in x") == \
-        "rc_array from its schematic"
+        "opamp and rc_array from their schematics"
+    assert plots.netlist("Not a sign-off. Schematic of comparator, bias; runs in x") == \
+        "opamp and rc_array extracted from their layouts"
+    assert plots.netlist("Not a sign-off. Extracted netlists; runs in x") == "opamp and rc_array extracted from their layouts"
+
+
+def test_log_netlist(tmp_path):
+    log = tmp_path / "response.log"
+    log.write_text("model tt: model_corner_err_pct=0.2\nNot a sign-off. Schematic of comparator, bias; runs in x\n")
+    assert plots.log_netlist(log) == "opamp and rc_array extracted from their layouts"
+    log.write_text("Traceback (most recent call last):\n")
+    with pytest.raises(plots.RecordError):
+        plots.log_netlist(log)
+    with pytest.raises(plots.RecordError):
+        plots.log_netlist(tmp_path / "missing.log")
     with pytest.raises(plots.RecordError):
         plots.netlist("Not a sign-off. Something else")
 
@@ -111,7 +125,7 @@ def test_netlist_words():
 def test_samples(tmp_path):
     (tmp_path / "mismatch.txt").write_text(mismatch_text())
     run, points = plots.read_samples(tmp_path / "mismatch.txt")
-    assert run.command == MISMATCH_RUN and run.netlist == "rc_array extracted from its layout"
+    assert run.command == MISMATCH_RUN and run.netlist == "rc_array extracted from its layout, opamp from its schematic"
     assert [(point.corner, point.sample, point.code) for point in points[:3]] == \
         [("ff_hot", 0, 30), ("ff_hot", 1, 29), ("ff_hot", 2, 30)]
     assert points[5].corner == "ss_cold" and points[5].code == 5 and points[5].error_pct == -1.0567
@@ -149,7 +163,7 @@ def test_nominal(tmp_path):
         "cal_early tt: code=14, corner_err_pct=0.8322",
         "Not a sign-off. Schematic of opamp, rc_array, comparator, bias; runs in build/crossings_early/spec", ""]))
     [(run, points)] = plots.read_nominal(tmp_path / "crossings.txt")
-    assert run.netlist == "rc_array from its schematic"
+    assert run.netlist == "opamp and rc_array from their schematics"
     assert [(point.corner, point.code, point.error_pct) for point in points] == \
         [("ss_cold_rc_typical", 16, 0.146), ("tt_cold_rc_low", 31, 5.1326)]
 
