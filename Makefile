@@ -3,7 +3,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ss_cold_rc_typical,ff_hot_1v7,ss_hot_rc_low,ff_cold_rc_high,tt_cold_rc_low,tt_hot_rc_high
-MISMATCH_RUN := signoff sim signoff/biquad.toml cal --corner tt,ss_cold,ff_hot --samples 5 -j 8 --out build/mismatch
+MISMATCH_RUN := signoff sim signoff/biquad.toml cal --corner tt,ss_cold,ff_hot --samples 10 -j 8 --out build/mismatch
 CROSSING_RUN := signoff sim benches/crossings.toml opamp comparator bias cal --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings
 EARLY_RUN := signoff sim benches/crossings.toml cal_early --corner tt --samples 0 --out build/crossings_early
 # each sample's latched code and corner, which the summary gives only as a range

@@ -235,6 +235,26 @@ Capacitor centroids
    With an odd count and no centre site an exact common centroid cannot be drawn, and each side's centroid stays
    0.065 of a unit pitch (Miller) and 0.1 (sense bypass) from the centre.
 
+Filter on the extracted op-amp
+   With the op-amp drawn, the q and stb benches (``signoff sim signoff/biquad.toml q stb`` at tt, ss_cold and
+   ff_hot) gave Q from -1.71 % (ss_cold, code 0) to +0.56 % (ff_hot, code 0), against -1.85 to +0.38 % with the
+   schematic op-amp, and the smallest in-place margins were 59.4 degrees differential and 56.4 degrees common mode
+   (ff_hot). The q row's 2 % holds. The plan's budget of 1.5 % for Q is missed at ss_cold, code 0, by 0.21 %, and its
+   60 degrees of differential margin at ff_hot by 0.6 degrees. The lead was not retuned: one capacitor unit of Cz
+   moves Q by about 2 %, so two units would put ff_hot near +2.7 %, and the spread over the corners (2.3 %) comes
+   from the op-amps' crossover, which a lead that follows the code cannot track. The cal bench at tt counted 126
+   and latched code 14 at -0.16 %, as with the schematic op-amp, so the engine's constants were kept. The extracted
+   op-amp carries 249 transistor fingers against 44 devices in the schematic, and one cal run at tt now takes about
+   31 minutes instead of 8.
+
+Records beside CI
+   The records on the extracted op-amp were first run at low priority beside a whole CI run. The cal transients of
+   ``make crossings`` got too little of the machine and ran into their 90-minute time-out at every crossing, and the
+   thd runs of ``make spectra`` into their 30 minutes. The model benches of ``make yield`` and of CI (about 3.2 GB
+   each for the filter deck at 32 codes) then took the machine past its 23 GB, and the kernel killed CI's model run
+   in the bank_bits_swapped fault and its bank run at ff_hot, which failed that CI run. CI was run again alone, and
+   the records on the extracted op-amp wait for a run of their own, after the cal transient is made faster.
+
 The op-amp's second pole
    The model's op-amp was fitted from its gain and phase at 1 MHz, where the lag beyond the first pole is too small
    to read, and the fit returned a second pole at 1e15 Hz at every corner. The op-amp bench now prints the in-place

@@ -7,8 +7,7 @@ it. Findings 11 to 15 come from a reading of the first transistor-level circuit 
 from a review of the plan's second revision, and findings 19 to 24 from a review of the signed-off circuit and of the
 plan's third revision (the drawn op-amp and the octave modes). More faults were found by the circuit's own benches
 and are listed after the table. The cal, thd, q, noise, stb and model benches simulate the extracted netlists of the
-drawn op-amp and RC array, and a covering run on them is marked (extracted op-amp and array), or (extracted array)
-where it was made before the op-amp was drawn.
+drawn op-amp and RC array, and a covering run on them is marked (extracted op-amp and array).
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +31,7 @@ where it was made before the op-amp was drawn.
        margin at code 0.
      - serious
      - Off plates are pulled to vss by a shunt NMOS. vcm carries gates only.
-     - Row pm_cm at codes 0 and 31 (``stb``, extracted array), with vcm at the ladder's own impedance.
+     - Row pm_cm at codes 0 and 31 (``stb``, extracted op-amp and array), with vcm at the ladder's own impedance.
    * - 3
      - A comparator already high at the first count edge gives N = 1, an overflow in the divider, and code 31 with
        done high and err low. An err path that skipped Latch left the replica on.
@@ -48,19 +47,19 @@ where it was made before the op-amp was drawn.
      - e = 100 (N_nom - N0) / (N - N0) - 100 with N0 the fixed latency and half a cycle, taken from the typical
        bench.
      - Engine testbench codes at both window ends, the cal bench at ss_cold and ff_hot. Row model (``model``,
-       extracted array), whose count term takes the latency, the launch delay and the clock edges, and gives the
+       extracted op-amp and array), whose count term takes the latency, the launch delay and the clock edges, and gives the
        cal bench's count at every corner. ``make yield`` draws the clock phase uniformly.
    * - 5
      - A minimum-area resistor unit has 2.2 % sigma and gives 2.1 % of corner error at 3 sigma.
      - serious
      - The unit is 1.41 um by 9.01 um (about 0.55 % sigma).
-     - Row corner_mismatch (10 seeds at tt, extracted array).
+     - Row corner_mismatch (10 seeds at tt, extracted op-amp and array).
    * - 6
      - Kickback from a two-pair comparator lifts undecoupled 30 kOhm ladder taps by 55 to 105 mV, and the count
        runs 3 % long at ss_cold.
      - serious
      - Single-pair decision, threshold taps decoupled by 1.24 pF of MIM each.
-     - Comparator bench (``kick_mv``, run with signoff sim), the cal bench at ss_cold and ff_hot (extracted array).
+     - Comparator bench (``kick_mv``, run with signoff sim), the cal bench at ss_cold and ff_hot (extracted op-amp and array).
    * - 7
      - The replica op-amp's offset stays on the output after reset and also lowers the drive, so it counts twice.
      - moderate
@@ -79,7 +78,7 @@ where it was made before the op-amp was drawn.
      - The plan's CI time summed to 32 minutes before the build.
      - moderate
      - signoff runs the benches in parallel on every core. The cal bench keeps its transient to 11 us.
-     - The CI wall time recorded in the README. The benches on the extracted array use ngspice's KLU solver, which
+     - The CI wall time recorded in the README. The benches on the extracted netlists use ngspice's KLU solver, which
        halves the cal bench's time with the same figures.
    * - 10
      - The stretch row was written off with a full code step, the op-amp corner shift and the switch phase were
@@ -100,7 +99,7 @@ where it was made before the op-amp was drawn.
      - serious
      - Two capacitor units across each second-integrator input resistor give a phase lead of Cz / C(k), which
        scales with f0 as the lag does.
-     - Row q (``q``, extracted array), a second-order fit of the AC response at codes 0, 16 and 31, every corner.
+     - Row q (``q``, extracted op-amp and array), a second-order fit of the AC response at codes 0, 16 and 31, every corner.
        ``tests/test_qfit.py`` covers the fit.
    * - 13
      - On a fresh machine ``make test`` stopped at the missing Python modules, and ``make cal`` printed nothing until
@@ -115,13 +114,13 @@ where it was made before the op-amp was drawn.
      - moderate
      - The reset condition (rst_n held low until vdd and vref are in range) is stated with the ports. One recorded
        run releases rst_n 0.2 us into the 1 us supply ramp.
-     - ``make crossings`` (bench ``cal_early``), recorded in results/crossings.txt.
+     - ``make crossings`` (bench ``cal_early``), recorded in results/crossings.txt (extracted array, schematic op-amp).
    * - 15
      - Resistors and capacitors low at -40 C give RC of about 0.72 of typical, below the 0.77 that the top code
        reaches, so the corner lands several percent high after calibration.
      - moderate
      - None within the specification, which fixes the bank's span. The crossing is run and its figure listed.
-     - ``make crossings`` (corner tt_cold_rc_low), recorded in results/crossings.txt.
+     - ``make crossings`` (corner tt_cold_rc_low), recorded in results/crossings.txt (extracted array, schematic op-amp).
    * - 16
      - During reset the replica's drive current flows through the reset switch, whose on-resistance at 0.8 V grows
        at ss_cold, so the ramp gets a head start of several clock cycles that N0 absorbs only at tt.
@@ -129,7 +128,7 @@ where it was made before the op-amp was drawn.
      - The drive switches open while the integrator is held in reset (a NOR of int_rst and the power-down), so the
        reset switch carries no current. The drive switches are 40 um NMOS, 0.4 kOhm at ss_cold, below 0.1 % of
        R_rep.
-     - Row corner at ss_cold (``cal``, extracted array), the 10 seeds of ``make mismatch`` at ss_cold and ff_hot (results/mismatch.txt)
+     - Row corner at ss_cold (``cal``, extracted op-amp and array), the 10 seeds of ``make mismatch`` at ss_cold and ff_hot (results/mismatch.txt, extracted array with the schematic op-amp)
        and ``make crossings``. The model bench measures the ramp's head start on the array alone, from the drive
        resistors' own capacitance, and its count agrees with the cal bench at every corner (row model).
    * - 17
@@ -137,15 +136,15 @@ where it was made before the op-amp was drawn.
      - serious
      - The model must solve the Tow-Thomas network with each op-amp's in-place loop gain. The lead of finding 12
        holds Q.
-     - Row model (``model``, extracted array): the model's corner at all 32 codes against the filter's AC, within
-       0.42 % at every corner. ``tests/test_model.py`` checks the network against its analytic response and the
+     - Row model (``model``, extracted op-amp and array): the model's corner at all 32 codes against the filter's AC, within
+       0.52 % at every corner. ``tests/test_model.py`` checks the network against its analytic response and the
        corner shift against the op-amps' bandwidth.
    * - 18
      - With vcm near 0.9 V and isolated-body switches, a p-well on the virtual ground is forward-biased by an off
        bit's plate at vss and clamps the virtual ground.
      - serious
      - Not applicable: vcm is 0.8 V and every switch body is at vss, so no isolated well is used.
-     - Rows startup, corner and pm_cm, pm_dm at codes 0 and 31 (``cal``, ``stb``, extracted array).
+     - Rows startup, corner and pm_cm, pm_dm at codes 0 and 31 (``cal``, ``stb``, extracted op-amp and array).
    * - 19
      - The lead capacitor across R2 gives a lead of Cz / C(k), which follows the code and not the RC, while the
        op-amps' lag follows their crossover. After calibration the two spreads add at ss_cold and ff_hot. At 1 MHz
@@ -181,8 +180,9 @@ where it was made before the op-amp was drawn.
      - Each mode's segment combination is chosen so that its C_MID lands near mid-bank after the droop, for example
        10 kOhm in parallel with 80 kOhm in the top mode.
      - Not built yet. It is built with the octave modes and covered by the mode rows at ss_cold and ff_hot and by
-       the crossings per mode. Today ``make crossings`` runs the hot, passives-high crossing (corner
-       tt_hot_rc_high) in the 1 MHz mode, recorded in results/crossings.txt.
+       the crossings per mode. ``make crossings`` now includes the hot, passives-high crossing (corner
+       tt_hot_rc_high) in the 1 MHz mode. Its run on the extracted op-amp is not recorded yet and stands in the
+       open items.
    * - 23
      - The engine's clock runs on after calibration. OpenROAD's power report on the routed engine gives 0.22 mW at
        the typical library with its state held, 7 % on top of the figure of row power, which counts the analog
@@ -239,19 +239,19 @@ Found in simulation
        to +2.48 % from 0.707 at ff_hot, code 0.
      - serious
      - A third unit in each lead capacitor across R2.
-     - Row q (``q``, extracted array), every corner.
+     - Row q (``q``, extracted op-amp and array), every corner.
    * - After power-down both switches of the replica were open, so the plates of C_rep floated and drifted, and the
        drawn array couples them unequally to the two halves of the filter. The output offset kept moving for
        microseconds after calibration (12.8 uV at the end of the cal bench at ff_hot).
      - moderate
      - The replica's reset is held while it is powered down.
      - The cal bench's check that pass 1 and pass 2 give one output offset within 10 uV, every corner and seed
-       (extracted array).
+       (extracted op-amp and array).
    * - The model's replica term without the ramp's head start counted 132 at tt where the cal bench counts 126, and
        predicted a calibrated corner of +3.66 % against -0.23 %.
      - moderate
      - The model bench measures the head start that the drive resistors' own capacitance gives the ramp, by a
        transient on the array alone, and the model subtracts it.
-     - Row model (``model``, extracted array), which prints the model's count, code and calibrated corner beside the
+     - Row model (``model``, extracted op-amp and array), which prints the model's count, code and calibrated corner beside the
        cal bench's figures. The planted fault ``tests/faults/bank_bits_swapped.patch`` swaps the bit numbers of the
        capacitor plan and is caught by row model (17.8 % at tt).

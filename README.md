@@ -5,7 +5,7 @@ differential second-order Butterworth active-RC low-pass in the Tow-Thomas form,
 0.707 and 0 dB of gain. At start-up a replica integrator, built from the filter's own resistor and capacitor units,
 is timed against the 32 MHz clock. The calibration engine turns the count into the RC error e and sets a 5-bit
 capacitor code for f_set = 100 f_ideal / (100 + e) (Integrated realizations of reconfigurable low pass and band pass
-filters, section 4.3.5). The replica and the comparator then power down.
+filters, section 4.3.5). The replica and the comparator then power down, and the engine gates its own clock.
 
 ```
 vref ──► drive ladder ──► vtp 1.1 V, vcm 0.8 V, vtn 0.5 V
@@ -29,26 +29,29 @@ code. The design notes give the reasons for these and the other departures from 
 ## Figures
 
 The datasheet in doc/ gives the pins, the operating conditions, every figure of the specification at the schematic
-and the extracted level over tt, ss_cold and ff_hot, the mismatch and crossing records, the model's predictions and
-yield, and the plots. These are the main figures on the extracted RC array.
+and the extracted level over tt, ss_cold and ff_hot, the op-amp's own figures, the mismatch and crossing records, the
+model's predictions and yield, and the plots. These are the main figures on the extracted op-amp and RC array, from
+CI's `signoff run` unless the source says otherwise.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Corner error after calibration | within ±4 % | -0.23 % | +0.33 % | +0.86 % | cal bench, CI |
-| Output noise, 1 kHz to 1 MHz, worst of codes 0, 16, 31 | 200 uVrms | 98.5 uVrms | 88.6 uVrms | 104.5 uVrms | noise bench, CI |
-| THD, 0.8 Vpp differential, 100 kHz | -55 dBc | -117.4 dBc | -116.5 dBc | -117.5 dBc | thd bench, CI |
-| Power after calibration | 4.5 mW | 3.01 mW | | | cal bench, CI |
-| Model corner against transistor AC, worst of 32 codes | 2 % | 0.23 % | 0.15 % | 0.42 % | model bench |
-| Share of 1,000 model draws within ±4 % after calibration | | 100 % | 100 % | 100 % | `make yield`, model |
+| Corner error after calibration | within ±4 % | -0.16 % | +0.44 % | +0.90 % | cal bench, CI |
+| Q from 0.707, codes 0, 16 and 31 (project's own row) | within ±2 % | -0.78 to -0.66 % | -1.71 to -1.19 % | +0.02 to +0.56 % | q bench, CI |
+| Phase margin, differential and common mode, worst op-amp in place | 55 and 45 deg | 69.8, 60.1 deg | 75.8, 60.2 deg | 59.4, 56.4 deg | stb bench, CI |
+| Output noise, 1 kHz to 1 MHz, worst of codes 0, 16, 31 | 200 uVrms | 98.9 uVrms | 89.0 uVrms | 104.8 uVrms | noise bench, CI |
+| THD, 0.8 Vpp differential, 100 kHz | -55 dBc | -117.2 dBc | -116.6 dBc | -117.2 dBc | thd bench, CI |
+| Power after calibration: analog + engine | 4.5 mW (analog) | 2.86 + 0.030 = 2.89 mW | | | cal bench and flow bench, CI |
+| Model corner against transistor AC, worst of 32 codes | 2 % | 0.34 % | 0.20 % | 0.52 % | model bench, CI |
+| Share of 1,000 model draws within ±4 % after calibration | | 100 % | 100 % | 100 % | `make yield`, model, schematic op-amp |
 
 ## Use
 
     make cal        # calibration at tt on transistors: prints each pass as it runs, then count, code and corner error
     make test       # Python packages, pytest, signoff run on every configuration in signoff/, and the open items
     make logic      # the engine's self-checking testbench against the model, in Icarus
-    make flow       # the engine through the kit's OpenROAD flow on sky130hd, with its slack at the slow and fast corners
-    make layout     # the drawn RC array, build/gds/rc_array.gds
-    make mismatch   # the cal bench's 10 fixed seeds at ss_cold and ff_hot, recorded in results/mismatch.txt
+    make flow       # the engine through the kit's OpenROAD flow on sky130hd, with its slack and its power after calibration
+    make layout     # the drawn op-amp and RC array, build/gds/opamp.gds and build/gds/rc_array.gds
+    make mismatch   # the cal bench's 10 fixed seeds at tt, ss_cold and ff_hot, recorded in results/mismatch.txt
     make crossings  # block and cal benches at the crossings, recorded in results/crossings.txt
     make schematic  # the filter's benches on the schematic array at the three corners, recorded in results/schematic.txt
     make yield      # the model's yield over 1,000 draws a corner, recorded in results/yield.txt
@@ -60,8 +63,8 @@ These need the machine's EDA tools on the PATH: ngspice with XSPICE d_cosim, Ica
 OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, Netgen, KLayout, and `signoff`, the project's sign-off command. The
 sky130A kit is read from `$PDK_ROOT`. Python 3.11 runs the model, the analysis scripts, the layout script and the
 tests, and every target above first installs the pinned numpy, scipy, matplotlib, pytest and klayout of
-requirements.txt from PyPI. `make cal` takes about 8 minutes on the extracted array, most of it in the supply-ramp
-transient.
+requirements.txt from PyPI. `make cal` takes about 31 minutes on the extracted op-amp and array, most of it in the
+supply-ramp transient, where the op-amps' drawn fingers triple the filter's transistor count.
 
 `signoff` judges every row of the specification at every corner, and its last line is the verdict. Only a last line
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI
@@ -72,7 +75,7 @@ prints.
 | Folder | Contents |
 |---|---|
 | spice | opamp, rc_array, comparator and bias cells, and the replica and biquad levels above them |
-| layout | the drawing script of the RC array |
+| layout | the drawing scripts of the op-amp and the RC array, and the primitives that both draw |
 | rtl | calibration engine and its design constants |
 | tb | engine testbench for Icarus |
 | flow | the engine's OpenROAD flow configuration, constraints, timing script and the script that runs them |
@@ -86,8 +89,8 @@ prints.
 ## CI
 
 `.ci/run` installs make if it is missing, checks for the machine's tools and OpenROAD-flow-scripts, and runs
-`make test`, which builds the engine and the drawn array from source, and prints its wall time at the end. A whole
-run on a clean clone of commit 307f3fa, with an empty HOME, took 1647 s on 8 cores and ended in SIGNOFF PASS for both
-configurations, with the tt_cold_rc_low crossing as the one open item. The longest parts are the 13 whole-circuit
-cal transients on the extracted array, about 8 minutes each with ngspice's KLU solver, and the three planted faults
-(289 s).
+`make test`, which builds the engine and both drawn cells from source, and prints its wall time at the end. A whole
+run on a clean clone of commit 2f4bfd6, with an empty HOME, took 5596 s on 8 cores and ended in SIGNOFF PASS for biquad.toml, opamp.toml and rc_array.toml, with
+the items of signoff/pending open. The longest parts are the 13 whole-circuit cal transients on the extracted op-amp
+and array, about 31 minutes each with ngspice's KLU solver, run eight at a time. An earlier run of the same commit
+failed two items when records running beside it took the machine out of memory (see the design notes).

@@ -5,12 +5,12 @@ sky130A. It is an active-RC Tow-Thomas biquad with a -3 dB corner of 1.00 MHz, a
 integrating capacitors are 5-bit binary banks. At start-up a replica integrator, built from the filter's own resistor
 and capacitor units, is timed against the 32 MHz clock, and a calibration engine turns the count into the RC error
 e and latches the capacitor code that sets the corner to f_set = 100 f_ideal / (100 + e) (Integrated realizations of
-reconfigurable low pass and band pass filters, section 4.3.5). The replica and its comparator then power down and the
-code stays latched until the next reset.
+reconfigurable low pass and band pass filters, section 4.3.5). The replica and its comparator then power down, the
+engine gates its own clock, and the code stays latched until the next reset.
 
 Every transistor is the kit's nfet_01v8 or pfet_01v8. The resistors are res_high_po (1.41 um by 9.01 um units) and
-the capacitors cap_mim_m3_1 (6.075 um square units). The RC array is drawn, and every figure marked extracted
-below comes from Magic's C-only extraction of it.
+the capacitors cap_mim_m3_1 (6.075 um square units). The op-amp and the RC array are drawn, and every figure marked
+extracted below comes from Magic's C-only extraction of both, with the comparator and the bias mirrors as schematics.
 
 ## Block diagram
 
@@ -28,7 +28,7 @@ ibias ──► bias mirrors ──► op-amps 1, 2, 3
 
 | Block | Source | Contents |
 |---|---|---|
-| opamp | spice/opamp.sp | two-stage Miller op-amp, NMOS input pair at 0.8 V, CMFB to vcm, start-up devices |
+| opamp | spice/opamp.sp, layout/opamp.py | two-stage Miller op-amp, NMOS input pair at 0.8 V, CMFB to vcm, start-up devices |
 | rc_array | spice/rc_array.sp, layout/rc_array.py | filter and replica resistors and capacitors, two capacitor banks per side, ladders, summing strings, bank and replica switches, gate drivers |
 | comparator | spice/comparator.sp | clocked comparator with an NMOS preamplifier and an SR latch, off while cal_en is low |
 | bias | spice/bias.sp | mirrors of ibias to the three op-amps |
@@ -74,7 +74,8 @@ decision through its synchroniser. It forms e = 100 (N_nom - N0) / (N - N0) - 10
 code = round(C_mid (100 + e) / 100) - 36, clamped to 0 to 31. Counts below 64 or above 250, a comparator already
 high at the end of the settle time, and no decision within 255 cycles set err and keep code 16. The constants were
 set once from the cal bench at tt on the extracted array: N_nom - N0 = 123.61 cycles, N0 = 2.56 cycles and
-C_mid = 49.88 units.
+C_mid = 49.88 units. With the op-amp drawn as well, the same bench at tt counts 126 (123.70 cycles to the trip) and
+latches code 14 at -0.16 %, so the constants were kept.
 
 | Register constant | Value | Meaning |
 |---|---|---|
@@ -84,57 +85,89 @@ C_mid = 49.88 units.
 | N_LO, N_HI | 64, 250 | count window |
 | SETTLE_CYCLES | 16 | cycles from reset release to the start of the count |
 
+The engine's flops run on a gated clock. A latch passes !done while clk is low, and an AND with clk gates the
+flops, so once done is high only the latch and the clock root toggle. The reset that clears done opens the gate
+again before the next rising edge.
+
 ## Electrical characteristics
 
 The extracted columns come from the `signoff run` of CI on a clean clone of the circuit as it is now (the run given
-under CI in the README), with the cal, thd, q, noise and stb benches on the extracted RC array and the other cells as
-schematics. The schematic columns come from `make schematic`, the same benches on the schematic array, recorded in
-results/schematic.txt. The engine's constants and the third unit of each lead capacitor were set on the extracted
-array, so the schematic columns show the schematic array away from its design point (Q and the ff_hot corner miss
-there). CI runs the mismatch samples at tt only, and those at ss_cold and ff_hot on the extracted array come from
-`make mismatch` (results/mismatch.txt).
+under CI in the README), with the cal, thd, q, noise, stb and model benches on the extracted op-amp and RC array and
+the comparator and bias mirrors as schematics. The schematic columns come from `make schematic`, the same benches
+with every cell a schematic, recorded in results/schematic.txt before the op-amp was drawn (its schematic then
+carried estimated wire loads). The engine's constants and the third unit of each lead capacitor were set on the
+extracted array, so the schematic columns show the circuit away from its design point (Q and the ff_hot corner miss
+there). CI runs the mismatch samples at tt only. The samples at ss_cold and ff_hot come from `make mismatch`
+(results/mismatch.txt), which was recorded on the extracted array with the schematic op-amp and has not been re-run
+on the extracted op-amp.
 
 | Figure | Limit | tt, extracted | ss_cold, extracted | ff_hot, extracted | tt, schematic | ss_cold, schematic | ff_hot, schematic | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Corner error after calibration | within ±4 % | -0.23 % | +0.33 % | +0.86 % | +1.52 % | +0.04 % | +2.33 % | cal |
-| Corner error after calibration, 10 fixed-seed mismatch samples | within ±4 % | -0.54 to -0.04 % | +0.01 to +0.53 % | +0.53 to +1.03 % | +1.23 to +2.08 % | -0.25 to +0.60 % | +2.03 to +4.49 % | cal |
-| Corner error before trim (code 16) | reported | -4.11 % | -24.43 % | +25.78 % | -4.21 % | -24.45 % | +25.55 % | cal |
+| Corner error after calibration | within ±4 % | -0.16 % | +0.44 % | +0.90 % | +1.52 % | +0.04 % | +2.33 % | cal |
+| Corner error after calibration, 10 fixed-seed mismatch samples | within ±4 % | -0.43 to +0.30 % | +0.01 to +0.53 % (schematic op-amp) | +0.53 to +1.03 % (schematic op-amp) | +1.23 to +2.08 % | -0.25 to +0.60 % | +2.03 to +4.49 % | cal |
+| Corner error before trim (code 16) | reported | -4.06 % | -24.36 % | +25.88 % | -4.21 % | -24.45 % | +25.55 % | cal |
 | Code latched after reset release | 10 us | 4.89 us | 5.92 us | 3.99 us | 4.96 us | 5.99 us | 4.05 us | cal |
-| Power after calibration | 4.5 mW at tt | 3.01 mW | | | 3.01 mW | 2.97 mW | 3.07 mW | cal |
-| THD, 0.8 Vpp differential, 100 kHz, worst of codes 0, 16, 31 | -55 dBc | -117.4 dBc | -116.5 dBc | -117.5 dBc | -117.7 dBc | -116.8 dBc | -117.7 dBc | thd |
-| Output noise, 1 kHz to 1 MHz, worst of codes 0, 16, 31 | 200 uVrms | 98.5 uVrms | 88.6 uVrms | 104.5 uVrms | 98.2 uVrms | 88.2 uVrms | 104.1 uVrms | noise |
-| Phase margin, differential, worst op-amp at codes 0 and 31 | 55 deg | 76.2 deg | 85.3 deg | 63.9 deg | 80.3 deg | 90.0 deg | 72.5 deg | stb |
-| Phase margin, common mode, worst op-amp at codes 0 and 31 | 45 deg | 60.1 deg | 61.7 deg | 55.9 deg | 60.5 deg | 61.5 deg | 56.6 deg | stb |
-| Q from 0.707, over codes 0, 16 and 31 (project's own row) | within ±2 % | -0.93 to -0.73 % | -1.85 to -1.28 % | -0.07 to +0.38 % | -2.07 to -1.34 % | -2.80 to -1.77 % | -1.03 to -0.81 % | q |
-| Output common mode from vcm after a start with every op-amp output at vss (project's own row) | 50 mV | 1.4 mV | 2.8 mV | 0.1 mV | 1.4 mV | 2.8 mV | 0.1 mV | cal |
-| Model corner against transistor AC, worst of 32 codes | 2 % | 0.23 % | 0.15 % | 0.42 % | | | | model |
+| Power after calibration | 4.5 mW at tt | 2.86 mW analog, 0.030 mW engine, 2.89 mW in all |  |  | 3.01 mW | 2.97 mW | 3.07 mW | cal |
+| THD, 0.8 Vpp differential, 100 kHz, worst of codes 0, 16, 31 | -55 dBc | -117.2 dBc | -116.6 dBc | -117.2 dBc | -117.7 dBc | -116.8 dBc | -117.7 dBc | thd |
+| Output noise, 1 kHz to 1 MHz, worst of codes 0, 16, 31 | 200 uVrms | 98.9 uVrms | 89.0 uVrms | 104.8 uVrms | 98.2 uVrms | 88.2 uVrms | 104.1 uVrms | noise |
+| Phase margin, differential, worst op-amp at codes 0 and 31 | 55 deg | 69.8 deg | 75.8 deg | 59.4 deg | 80.3 deg | 90.0 deg | 72.5 deg | stb |
+| Phase margin, common mode, worst op-amp at codes 0 and 31 | 45 deg | 60.1 deg | 60.2 deg | 56.4 deg | 60.5 deg | 61.5 deg | 56.6 deg | stb |
+| Q from 0.707, over codes 0, 16 and 31 (project's own row) | within ±2 % | -0.78 to -0.66 % | -1.71 to -1.19 % | +0.02 to +0.56 % | -2.07 to -1.34 % | -2.80 to -1.77 % | -1.03 to -0.81 % | q |
+| Output common mode from vcm after a start with every op-amp output at vss (project's own row) | 50 mV | 12.2 mV | 16.3 mV | 9.2 mV | 1.4 mV | 2.8 mV | 0.1 mV | cal |
+| Model corner against transistor AC, worst of 32 codes | 2 % | 0.34 % | 0.20 % | 0.52 % | | | | model |
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Largest code-step error of the four banks, extracted array alone | 0.5 LSB | 0.013 LSB | 0.011 LSB | 0.016 LSB | bank |
 | Drawn array area | | 90,718 um2 | | | lvs |
+| Drawn op-amp area, one of three | | 23,220 um2 | | | lvs |
 | Engine testbench and reset-test failures | 0 | 0 | | | logic |
-| Engine setup slack, slow corner, 5 % derate | 0 ns | 4.26 ns | | | flow |
-| Engine hold slack, fast corner, 5 % derate | 0 ns | 0.24 ns | | | flow |
+| Engine setup slack, slow corner, 5 % derate | 0 ns | 4.28 ns |  |  | flow |
+| Engine hold slack, fast corner, 5 % derate | 0 ns | 0.20 ns |  |  | flow |
 | Engine routing and DRC violations | 0 | 0 | | | flow |
+| Engine power after calibration, clock gated, typical library (project's own row) | 0.1 mW | 0.030 mW |  |  | flow |
 
 The power row is judged at tt only. The typical corner is the calibration point, and its error there is the code
 step's rounding. The kit's poly resistor model has its voltage coefficient commented out, so the THD figures contain
 no resistor nonlinearity, and ngspice's devices are silent in transient, so the noise figure is the .noise result of
 the filter with the engine held at a fixed code. The stretch rows of the specification are THD at or below -65 dBc
-at tt, met, and the corner within ±2 %, met at the three corners on the extracted array and missed by one
-schematic sample at ff_hot (+2.03 to +4.49 %).
+at tt, met, and the corner within ±2 %, met at the three corners and by the 10 tt samples on the extracted op-amp
+and array, and missed by one schematic sample at ff_hot (+2.03 to +4.49 %). The power row counts the analog supply
+and vref. The engine's power after calibration comes from OpenROAD's power report on the routed engine (typical
+library, 32 MHz, every net held and the clock running), and the power row's figure gives the sum.
+
+## Op-amp
+
+The op-amp bench drives the extracted cell alone as op-amp 2's integrator in place and as two unity-gain buffers
+started from vdd and from vss. Its configuration (signoff/opamp.toml) holds the locked row pm_cm. The figures come
+from `signoff run signoff/opamp.toml` on the extracted cell, which CI repeats.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Common-mode phase margin, CMFB loop (locked row pm_cm) | 45 deg | 59.1 deg | 59.2 deg | 55.1 deg |
+| Differential phase margin in place | | 65.7 deg | 69.9 deg | 60.6 deg |
+| DC gain | | 73.9 dB | 73.6 dB | 73.4 dB |
+| Gain-bandwidth | | 81.4 MHz | 80.2 MHz | 84.1 MHz |
+| Supply current | | 0.779 mA | 0.774 mA | 0.781 mA |
+| Input capacitance in place at 1 MHz | | 1.08 pF | 1.13 pF | 1.06 pF |
+| Input noise at 100 kHz | | 16.7 nV/rtHz | 15.4 nV/rtHz | 18.1 nV/rtHz |
+| Extracted wiring capacitance | | 1.88 pF | | |
 
 ## Mismatch and crossings
+
+The records in this section were made on the extracted RC array with the schematic op-amp, before the op-amp was
+drawn. On the extracted op-amp one cal transient takes about 31 minutes a corner, and their re-run is an open item.
 
 `make mismatch` ran the cal bench with 10 fixed-seed mismatch samples at ss_cold and ff_hot on the extracted array,
 recorded with each sample's code and corner in results/mismatch.txt. Every sample latched the nominal code (3 at
 ss_cold, 29 at ff_hot), and the corner lands from +0.01 to +0.53 % at ss_cold and from +0.53 to +1.03 % at ff_hot.
-The 10 samples at tt are the locked row corner_mismatch of CI (-0.54 to -0.04 %).
+The 10 samples at tt are the locked row corner_mismatch of CI, given in the table above on the extracted op-amp.
+The record holds no tt samples, so the plot of the calibrated corner shows ss_cold and ff_hot only.
 
 `make crossings` runs the op-amp, comparator, bias and cal benches once at corners that cross the specification's
-ranges, and the cal bench once with rst_n released 0.2 us into the 1 us supply ramp, on the extracted array. The
-record is results/crossings.txt.
+ranges, and the cal bench once with rst_n released 0.2 us into the 1 us supply ramp. The record is
+results/crossings.txt. The hot, passives-high crossing (tt_hot_rc_high: tt, 1.8 V, 85 C, resistors and capacitors
+high) is now in the target's list but not yet in the record.
 
 | Crossing | Process, supply, temperature, passives | Code | Corner error after calibration |
 |---|---|---|---|
@@ -156,31 +189,39 @@ within 19 ns.
 
 The Python model (biquad/model.py) predicts the filter's corner at every code, the replica's count, the engine's code
 and the dynamic range. Its inputs come from block benches that the model bench runs at the same corner, on the
-extracted array: the op-amp bench (dc gain, gain and phase at 1 MHz, input admittance, offset, spot noise), the
+extracted op-amp and array: the op-amp bench (dc gain, gain at 1 MHz, phase at 4 and 10 MHz, input admittance,
+offset, spot noise), the
 comparator bench (trip offset and delay), and a bench of the array alone (the unit resistor, the banks at codes 0
 and 31, the lead and summing-node capacitances, the replica's drive current, trip amplitude, C_rep and the ramp's
 head start). The corner at each code is the -3 dB point of the Tow-Thomas half circuit, solved numerically with each
-op-amp's two-pole gain and input admittance. The model bench then simulates the filter's AC at all 32 codes and
-prints the largest difference.
+op-amp's gain A0 (1 + jf/z) / ((1 + jf/p1)(1 + jf/p2)) and its input admittance. The first pole p1 comes from
+the dc gain and the gain at 1 MHz, and one pole or zero beyond it from the phase at 4 and 10 MHz. The bench shows a
+left-half-plane zero there, from the Miller nulling resistor, at 186 MHz at tt, 114 MHz at ss_cold and 405 MHz at
+ff_hot, and no second pole below it. A fit that puts the pole or zero outside 20 MHz to 10 GHz, or whose two points
+disagree by more than 5 %, fails. The model bench then simulates the filter's AC at all 32 codes and prints the
+largest difference.
 
 | Figure | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| Model corner against transistor AC, worst of 32 codes | 0.23 % (code 5) | 0.15 % (code 24) | 0.42 % (code 5) | model bench |
+| Model corner against transistor AC, worst of 32 codes | 0.34 % (code 2) | 0.20 % (code 2) | 0.52 % (code 5) | model bench |
 | Count, model / cal bench | 126 / 126 | 160 / 159 | 97 / 97 | model bench, cal bench |
 | Code, model / cal bench | 14 / 14 | 3 / 3 | 29 / 29 | model bench, cal bench |
-| Corner error after calibration, model / cal bench | -0.42 / -0.23 % | +0.27 / +0.33 % | +0.65 / +0.86 % | model bench, cal bench |
-| Corner error before trim (code 16), model / cal bench | -4.19 / -4.11 % | -24.35 / -24.43 % | +25.54 / +25.78 % | model bench, cal bench |
-| Output noise at code 16, model / noise bench | 98.6 / 95.1 uVrms | 86.3 / 83.2 uVrms | 107.1 / 103.2 uVrms | model bench, noise bench |
-| Dynamic range, 0.8 Vpp differential over the model's noise | 69.2 dB | 70.3 dB | 68.4 dB | model bench |
+| Corner error after calibration, model / cal bench | -0.42 / -0.16 % | +0.26 / +0.44 % | +0.65 / +0.90 % | model bench, cal bench |
+| Corner error before trim (code 16), model / cal bench | -4.19 / -4.06 % | -24.35 / -24.36 % | +25.55 / +25.88 % | model bench, cal bench |
+| Output noise, 1 kHz to 1 MHz at code 16, model | 99.4 uVrms | 87.2 uVrms | 107.7 uVrms | model bench |
+| Dynamic range, 0.8 Vpp differential over the model's noise | 69.1 dB | 70.2 dB | 68.4 dB | model bench |
 
-The model and cal bench figures at each corner come from `signoff sim signoff/biquad.toml model` and
-`signoff sim signoff/biquad.toml cal` on the extracted array, the same benches that CI runs. The model's noise is
+The model figures come from `signoff sim signoff/biquad.toml model --corner tt,ss_cold,ff_hot` and the cal bench
+figures from CI's `signoff run`, both on the extracted op-amp and array, and CI's model row gave the same worst
+errors. The model's noise is
 that of the eight resistors and the two filter op-amps' input noise, integrated from 1 kHz to 1 MHz. The model
 places the balance of the comparator inputs about 1.7 cycles before the cal bench sees it at tt, and the comparator
 bench's trip offset of about 4 mV makes up the difference, so the count agrees while the split between the two
 terms is not confirmed by the transistors.
 
-`make yield` runs the model's block benches over 10 fixed-seed mismatch samples at each corner, takes the mean and
+The yield record was made before the op-amp was drawn, on the extracted array with the schematic op-amp and the
+earlier two-pole fit, and has not been re-run. `make yield` runs the model's block benches over 10 fixed-seed
+mismatch samples at each corner, takes the mean and
 spread of every model input over them, and draws 1,000 parts a corner from normal distributions of those spreads,
 each with a clock phase drawn uniformly over a cycle (seeds 20261223 to 20261225). The record is results/yield.txt.
 
@@ -200,24 +241,29 @@ resistor and capacitor averages many units.
 
 ![AC response at all 32 codes](ac_response.png)
 
-The differential AC response at all 32 codes at tt on the extracted array, from the model bench's filter deck, with
-the ideal 1.00 MHz Butterworth response dashed (`make response`, recorded in results/ac_tt.csv).
+The differential AC response at all 32 codes at tt on the extracted op-amp and array, from the model bench's filter
+deck, with the ideal 1.00 MHz Butterworth response dashed (`make response`, recorded in results/ac_tt.csv).
 
 ![Calibrated corner over corners and seeds](calibrated_corner.png)
 
 The corner error after calibration at ss_cold and ff_hot, nominal and 10 mismatch samples each, on the extracted
-array (`make mismatch`, results/mismatch.txt), with the crossings' nominal runs (`make crossings`,
-results/crossings.txt).
+array with the schematic op-amp (`make mismatch`, results/mismatch.txt), with the crossings' nominal runs
+(`make crossings`, results/crossings.txt) on the same netlists.
 
 ![THD spectrum](thd_spectrum.png)
 
-The output spectrum of the thd bench at tt, codes 0, 16 and 31, on the extracted array (`make spectra`, recorded in
-results/thd_spectrum.csv).
+The output spectrum of the thd bench at tt, codes 0, 16 and 31, on the extracted array with the schematic op-amp
+(`make spectra`, recorded in results/thd_spectrum.csv).
 
 ![Noise spectrum](noise_spectrum.png)
 
-The differential output noise density of the noise bench at tt, codes 0, 16 and 31, on the extracted array
-(`make spectra`, results/noise_spectrum.csv).
+The differential output noise density of the noise bench at tt, codes 0, 16 and 31, on the extracted array with
+the schematic op-amp (`make spectra`, results/noise_spectrum.csv).
+
+![Op-amp layout](opamp.png)
+
+The drawn op-amp, 151.2 um by 153.5 um, from the GDS that `make layout` writes (`make layout-png`). The MIM block is
+at the top left, the resistor block at the top right, and the transistor rows lie below the strip of met4 rails.
 
 ![RC array layout](rc_array.png)
 
@@ -227,20 +273,41 @@ rails that joins them.
 
 ## Layout
 
-The RC array is drawn by a klayout.db script. The resistor block holds 742 res_high_po units in 11 rows of 68
+The op-amp and the RC array are each drawn by a klayout.db script, and both scripts take their MOS fingers,
+res_high_po and MIM units, vias and taps from one module (layout/primitives.py). Each drawn cell has its own sign-off
+configuration of kind analog (signoff/opamp.toml, signoff/rc_array.toml), with DRC in KLayout and Magic, netgen LVS,
+extraction and one row on the cell alone.
+
+The op-amp is one cell of 151.2 um by 153.5 um (0.0232 mm2), used three times. The MIM block holds the 23-unit
+Miller and 5-unit sense-bypass capacitors of both sides, interleaved in point-mirrored pairs inside a ring of vss
+dummies, and the res_high_po block beside it holds the nulling, sense and degeneration resistors with the sides
+interleaved between dummies. Both sit above a strip of met4 rails that carries every port label, and the
+transistors hang below the rails. The input pair and its start-up pair form a two-dimensional common centroid with
+dummy fingers at both ends, the tail, the CMFB tails and the bias diode share one interdigitated row with the diode
+in the middle, the PMOS loads, CMFB diodes and bias copies are interdigitated in one n-well, and the second stage is
+drawn as two halves mirrored about the cell's vertical axis. The planted fault pair_finger_on_wrong_input (one
+12.5 um finger of the input pair with its gate on inn) must fail LVS in that configuration.
+
+The RC array is drawn by its own script. The resistor block holds 742 res_high_po units in 11 rows of 68
 inside a ring of shorted dummies tied to vss. Each filter resistor is split into two point-symmetric halves about
 the block's centre, and each replica string runs through both halves. The capacitor block holds 528 MIM units in a
 common-centroid array inside a ring of dummies, and every capacitor and bank bit above bit 0 has its centroid at the
 array centre. Every port is labelled on its rail. The array passes KLayout and Magic DRC and netgen LVS in sign-off.
 
 The calibration engine goes through the kit's stock OpenROAD flow on sky130hd (`make flow`), timed with OpenSTA at
-the ss, -40 C, 1.60 V and ff, -40 C, 1.95 V cell libraries with a 5 % derate. The routed engine holds 498 cells on a 6,559 um2 die. The setup figure of
-4.26 ns is set by the 5 ns bound on the comparator's input, which the engine samples only through its synchroniser.
-The worst path between registers, a step of the restoring divider, arrives at 8.9 ns and leaves 22.5 ns of the
-31.25 ns period. The flow's own DRC and antenna checks and KLayout's DRC of its GDS find no violation.
+the ss, -40 C, 1.60 V and ff, -40 C, 1.95 V cell libraries with a 5 % derate. The routed engine holds 505 cells on a 6,612 um2 die, its clock gate (a
+latch and an AND) included, and OpenSTA checks the gate as a clock-gating check. The setup figure of
+4.28 ns is set by the 5 ns bound on the comparator's input, which the engine samples only through its synchroniser.
+The hold figure of 0.20 ns is the path from done to the gate's latch. With the state held after calibration the
+routed engine draws 0.030 mW at the typical library and 32 MHz, against 0.205 mW with the gate forced open. The flow's own DRC and antenna checks and KLayout's DRC of its GDS find no violation.
 
 ## Open items
 
-Every row of the specification is met at tt, ss_cold and ff_hot on the extracted array. One crossing stays open:
-resistors and capacitors low at -40 C (tt, 1.8 V) put the corner at +4.11 % after calibration at code 31, because
-the specification fixes the bank's span and the RC there lies below what code 31 reaches.
+Every row of the specification is met at tt, ss_cold and ff_hot on the extracted op-amp and RC array. These items
+stay open and are listed in signoff/pending:
+
+- Resistors and capacitors low at -40 C (tt, 1.8 V) put the corner at +4.11 % after calibration at code 31 on the
+  extracted array with the schematic op-amp, because the specification fixes the bank's span and the RC there lies
+  below what code 31 reaches.
+- The hot, passives-high crossing (tt, 1.8 V, 85 C) has not been run yet.
+- The mismatch, crossing, yield and spectra records have not been re-run on the extracted op-amp.
