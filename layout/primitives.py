@@ -307,3 +307,25 @@ def tap_strip(cell, kind, x0, x1, y):
         box(cell, "mcon", cx - 0.085, y + 0.12, cx + 0.085, y + 0.29)
     box(cell, "met1", x0, y + 0.06, x1, y + 0.35)
     return y + 0.205
+
+
+def main(draw, out, size):
+    """Command line of a layout script: `script.py [GDS]` writes the cell that draw fills, and
+    `script.py --png PNG GDS` a picture of a written cell in the kit's layer colours, size (width, height) in pixels."""
+    import os
+    import sys
+    if sys.argv[1:2] == ["--png"]:
+        import klayout.lay as lay
+        view = lay.LayoutView()
+        view.load_layout(sys.argv[3], 0)
+        view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+        view.max_hier()
+        view.zoom_fit()
+        view.save_image(sys.argv[2], *size)
+        return
+    out = sys.argv[1] if len(sys.argv) > 1 else out
+    layout = db.Layout()
+    layout.dbu = 0.001
+    draw(layout)
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    layout.write(out)

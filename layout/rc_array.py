@@ -1,10 +1,8 @@
 import math
-import os
-import sys
 
 import klayout.db as db
 
-from primitives import (FINGER_MAX, HEAD, LENGTH, RES_GAP, WIDTH, box, cover, head, label, mim_array, mos, pack,
+from primitives import (FINGER_MAX, HEAD, LENGTH, RES_GAP, WIDTH, box, cover, head, label, main, mim_array, mos, pack,
                         resistor, tap_strip, via)
 
 # one res_high_po unit, as primitives draws it
@@ -482,24 +480,5 @@ def draw(ly):
     return top
 
 
-def picture(gds, png):
-    """A small picture of the drawn array in the kit's layer colours."""
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.load_layout(gds, 0)
-    view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 900, 600)
-
-
 if __name__ == "__main__":
-    if sys.argv[1:2] == ["--png"]:
-        picture(sys.argv[3], sys.argv[2])
-        sys.exit()
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/rc_array.gds"
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw(layout)
-    os.makedirs(os.path.dirname(out), exist_ok=True)
-    layout.write(out)
+    main(draw, "build/gds/rc_array.gds", (900, 600))

@@ -1,4 +1,4 @@
-import importlib.util
+import importlib
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -6,16 +6,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-SCRIPT = Path(__file__).parent.parent / "layout" / "rc_array.py"
-sys.path.insert(0, str(SCRIPT.parent))
+# the layout scripts import their primitives by name, as they do when make runs them
+sys.path.insert(0, str(Path(__file__).parent.parent / "layout"))
 
 
 @pytest.fixture(scope="module")
 def script():
-    spec = importlib.util.spec_from_file_location("rc_array_layout", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return importlib.import_module("rc_array")
 
 
 def test_pack_shares_a_track_only_without_overlap(script):
@@ -68,21 +65,14 @@ def test_capacitor_units_and_centroids(script):
         assert np.allclose(np.mean(groups[unit], axis=0), centre), unit
 
 
-OPAMP = Path(__file__).parent.parent / "layout" / "opamp.py"
-
-
 @pytest.fixture(scope="module")
 def opamp():
-    spec = importlib.util.spec_from_file_location("opamp_layout", OPAMP)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return importlib.import_module("opamp")
 
 
 @pytest.fixture(scope="module")
-def primitives(opamp):
-    import primitives
-    return primitives
+def primitives():
+    return importlib.import_module("primitives")
 
 
 def finger_sites(primitives, opamp, rows, sources=("vss", "vdd")):
