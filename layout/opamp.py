@@ -2,15 +2,14 @@ import math
 
 import klayout.db as db
 
-from primitives import (FINGER_MAX, RES_GAP, WIDTH, box, cover, fingers, head, label, main, mim_array, mos, pack,
-                        res_length, resistor, tap_strip, via)
+from primitives import (FINGER_MAX, RAIL_PITCH, RAIL_TOP, RES_GAP, WIDTH, box, cover, draw_rails, fingers, head,
+                        main, mim_array, mos, pack, res_length, resistor, tap_strip, via)
 
 ISLAND_GAP = 1.0
 BOTTOM_TAP = -1.1
 ROW_GAP, TRACK_PITCH, HALF_GAP = 1.4, 0.5, 0.3
 BUS_PITCH = 1.0
 BLOCK_GAP = 3.0
-RAIL_TOP, RAIL_PITCH, RAIL_WIDTH = -2.0, 0.8, 0.4
 PORTS = "vdd vss inp inn outp outn senp senn vcm ib pd".split()
 
 
@@ -400,27 +399,16 @@ def draw(ly):
             strip = -RAIL_TOP + max(t for t, _, _ in track.values()) * RAIL_PITCH + 2.0
             area = span * (top.dbbox().top + strip + lower_depth)
             if best is None or (area, abs(shift)) < best[0]:
-                best = (area, abs(shift)), shift, track, depth
+                best = (area, abs(shift)), shift, track
     if best is None:
         raise SystemExit("opamp: no shift of the lower tier clears the upper buses")
-    _, shift, track, depth = best
+    _, shift, track = best
     edge = RAIL_TOP - max(t for t, _, _ in track.values()) * RAIL_PITCH - 2.0
     for cell, bx, below in cells:
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.M0, db.DVector(bx + shift, edge - below))))
 
     # rails, each bus carried to its rail
-    for net, (t, left, right) in track.items():
-        y = depth[net]
-        box(top, "met4", left, y - RAIL_WIDTH / 2, right, y + RAIL_WIDTH / 2)
-        for bx in upper.get(net, []):
-            box(top, "met3", bx - 0.25, y - 0.25, bx + 0.25, 0)
-            via(top, bx, y, "met3", "met4")
-        for lnet, bx, below in down_buses:
-            if lnet == net:
-                box(top, "met3", bx + shift - 0.25, edge - below, bx + shift + 0.25, y + 0.25)
-                via(top, bx + shift, y, "met3", "met4")
-        if net in PORTS:
-            label(top, "met4", net, left + 0.3, y)
+    draw_rails(top, track, upper, [(net, bx + shift, edge - below) for net, bx, below in down_buses], PORTS)
     return top
 
 

@@ -309,6 +309,27 @@ def tap_strip(cell, kind, x0, x1, y):
     return y + 0.205
 
 
+# the strip of met4 rails between a cell's upper blocks and the block that hangs mirrored under it
+RAIL_TOP, RAIL_PITCH, RAIL_WIDTH = -2.0, 0.8, 0.4
+
+
+def draw_rails(top, track, upper, down, ports):
+    """Each net's rail at its track {net: (track, left, right)}, with the met3 buses of the upper blocks {net: [x]}
+    carried down to it and those of the lower block [(net, x, bottom)] carried up to it, and a label on a port's rail."""
+    for net, (t, left, right) in track.items():
+        y = RAIL_TOP - t * RAIL_PITCH
+        box(top, "met4", left, y - RAIL_WIDTH / 2, right, y + RAIL_WIDTH / 2)
+        for bx in upper.get(net, []):
+            box(top, "met3", bx - 0.25, y - 0.25, bx + 0.25, 0)
+            via(top, bx, y, "met3", "met4")
+        for lower, bx, bottom in down:
+            if lower == net:
+                box(top, "met3", bx - 0.25, bottom, bx + 0.25, y + 0.25)
+                via(top, bx, y, "met3", "met4")
+        if net in ports:
+            label(top, "met4", net, left + 0.3, y)
+
+
 def main(draw, out, size):
     """Command line of a layout script: `script.py [GDS]` writes the cell that draw fills, and
     `script.py --png PNG GDS` a picture of a written cell in the kit's layer colours, size (width, height) in pixels."""

@@ -2,8 +2,8 @@ import math
 
 import klayout.db as db
 
-from primitives import (FINGER_MAX, HEAD, LENGTH, RES_GAP, WIDTH, box, cover, head, label, main, mim_array, mos, pack,
-                        resistor, tap_strip, via)
+from primitives import (FINGER_MAX, HEAD, LENGTH, RAIL_PITCH, RAIL_TOP, RES_GAP, WIDTH, box, cover, draw_rails, head,
+                        label, main, mim_array, mos, pack, resistor, tap_strip, via)
 
 # one res_high_po unit, as primitives draws it
 RES_PITCH_X, RES_PITCH_Y = WIDTH + RES_GAP, LENGTH + RES_GAP
@@ -409,7 +409,6 @@ def draw_switches(ly):
 PORTS = ("vdd vss vref vcm inp inn v1p v1n y1p y1n v2p v2n y2p y2n v3p v3n y3p y3n cmpa cmpb "
          "code4 code3 code2 code1 code0 int_rst cal_en pd3").split()
 BLOCK_GAP = 3.0
-RAIL_TOP, RAIL_PITCH, RAIL_WIDTH = -2.0, 0.8, 0.4
 RAIL_CLEARANCE = 1.0
 
 
@@ -465,18 +464,7 @@ def draw(ly):
     top.insert(db.DCellInstArray(switches.cell_index(), db.DTrans(db.DTrans.M0, db.DVector(cap_x + shift, edge))))
 
     # strip of met4 rails, each bus carried to its rail
-    for net, (t, left, right) in track.items():
-        y = depth[net]
-        box(top, "met4", left, y - RAIL_WIDTH / 2, right, y + RAIL_WIDTH / 2)
-        for bx in upper.get(net, []):
-            box(top, "met3", bx - 0.25, y - 0.25, bx + 0.25, 0)
-            via(top, bx, y, "met3", "met4")
-        if net in lower:
-            bx = cap_x + shift + lower[net]
-            box(top, "met3", bx - 0.25, edge, bx + 0.25, y + 0.25)
-            via(top, bx, y, "met3", "met4")
-        if net in PORTS:
-            label(top, "met4", net, left + 0.3, y)
+    draw_rails(top, track, upper, [(net, cap_x + shift + bx, edge) for net, bx in lower.items()], PORTS)
     return top
 
 
