@@ -15,7 +15,7 @@ CLOCK_HZ = 32e6
 RAMP_S = 1e-6
 RELEASE_S = 2e-6
 STOP_S = 11e-6
-STEP_S = 0.5e-9
+STEP_S = 2e-9
 STARTUP_S = 1.5e-6
 SETTLED_S = 1e-6
 OFFSET_MATCH_V = 10e-6
@@ -81,6 +81,9 @@ def pass_one(root, vdd, release, step):
         "rrst rst_src rst_n 50",
         f"xeng clk rst_n cmp code4 code3 code2 code1 code0 done err cal_en int_rst vdd cal_engine_cosim vdd={vdd}",
         ".control",
+        # ngspice cuts the truncation-error tolerance trtol from 7 to 1 for the whole circuit once the engine's bridges
+        # are in; the filter keeps ngspice's usual 7 (count, code, power and corner as with 1, design notes)
+        "set xtrtol=7",
         "save " + " ".join(saved),
         f"tran {step:g} {STOP_S}",
         "write pass1.raw",

@@ -255,6 +255,19 @@ Records beside CI
    in the bank_bits_swapped fault and its bank run at ff_hot, which failed that CI run. CI was run again alone, and
    the records on the extracted op-amp wait for a run of their own, after the cal transient is made faster.
 
+Cal transient's time step
+   On the extracted op-amp one cal run took about 31 minutes, 53,863 time points for 11 us. Two settings made
+   most of them: ngspice cuts the truncation-error tolerance trtol from 7 to 1 for the whole circuit once the
+   engine's XSPICE bridges are in, so the comparator's regeneration at every clock edge took about 50 steps of
+   10 ps, and the 0.5 ns transient step also capped every step between edges. The pass-1 deck of CI's tt run, cut at 3 us and
+   run three ways side by side, took 660 s as it was, 442 s with ``set xtrtol=7`` and 591 s with a 2 ns step. The cal bench now keeps trtol at 7 in
+   pass 1 and takes a 2 ns step. ``signoff sim signoff/biquad.toml cal`` at tt, ss_cold and ff_hot (schematic
+   comparator and bias, extracted op-amp and array) gave the same count (126, 159, 97), code (14, 3, 29), power
+   (2.8575, 2.6420, 3.0538 mW), calibrated corner (-0.1579, +0.4431, +0.9043 %), untrimmed corner and start-up
+   figure as CI's run of the previous bench, and trip times within 0.001 cycle; the replica's start against the
+   clock edge moved by up to 0.002 cycle (60 ps), the resolution of the coarser step. A run now takes about 22
+   minutes at tt with the machine's eight cores busy, against 33 minutes under CI's load before.
+
 The op-amp's second pole
    The model's op-amp was fitted from its gain and phase at 1 MHz, where the lag beyond the first pole is too small
    to read, and the fit returned a second pole at 1e15 Hz at every corner. The op-amp bench now prints the in-place
