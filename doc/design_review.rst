@@ -114,13 +114,15 @@ drawn op-amp and RC array, and a covering run on them is marked (extracted op-am
      - moderate
      - The reset condition (rst_n held low until vdd and vref are in range) is stated with the ports. One recorded
        run releases rst_n 0.2 us into the 1 us supply ramp.
-     - ``make crossings`` (bench ``cal_early``), recorded in results/crossings.txt (extracted array, schematic op-amp).
+     - ``make crossings`` (bench ``cal_early``), recorded in results/crossings.txt (extracted op-amp and array): count
+       128 and +1.85 % at tt, against 126 and -0.16 % with the release after the ramp.
    * - 15
      - Resistors and capacitors low at -40 C give RC of about 0.72 of typical, below the 0.77 that the top code
        reaches, so the corner lands several percent high after calibration.
      - moderate
      - None within the specification, which fixes the bank's span. The crossing is run and its figure listed.
-     - ``make crossings`` (corner tt_cold_rc_low), recorded in results/crossings.txt (extracted array, schematic op-amp).
+     - ``make crossings`` (corner tt_cold_rc_low), recorded in results/crossings.txt (extracted op-amp and array):
+       code 31, +4.17 %, listed in the open items.
    * - 16
      - During reset the replica's drive current flows through the reset switch, whose on-resistance at 0.8 V grows
        at ss_cold, so the ramp gets a head start of several clock cycles that N0 absorbs only at tt.
@@ -181,8 +183,7 @@ drawn op-amp and RC array, and a covering run on them is marked (extracted op-am
        10 kOhm in parallel with 80 kOhm in the top mode.
      - Not built yet. It is built with the octave modes and covered by the mode rows at ss_cold and ff_hot and by
        the crossings per mode. ``make crossings`` now includes the hot, passives-high crossing (corner
-       tt_hot_rc_high) in the 1 MHz mode. Its run on the extracted op-amp is not recorded yet and stands in the
-       open items.
+       tt_hot_rc_high) in the 1 MHz mode, recorded on the extracted op-amp and array at code 1, -0.52 %.
    * - 23
      - The engine's clock runs on after calibration. OpenROAD's power report on the routed engine gives 0.22 mW at
        the typical library with its state held, 7 % on top of the figure of row power, which counts the analog

@@ -42,7 +42,7 @@ CI's `signoff run` unless the source says otherwise.
 | THD, 0.8 Vpp differential, 100 kHz | -55 dBc | -117.2 dBc | -116.6 dBc | -117.2 dBc | thd bench, CI |
 | Power after calibration: analog + engine | 4.5 mW (analog) | 2.86 + 0.030 = 2.89 mW | | | cal bench and flow bench, CI |
 | Model corner against transistor AC, worst of 32 codes | 2 % | 0.34 % | 0.20 % | 0.52 % | model bench, CI |
-| Share of 1,000 model draws within ±4 % after calibration | | 100 % | 100 % | 100 % | `make yield`, model, schematic op-amp |
+| Share of 1,000 model draws within ±4 % after calibration | | 100 % | 100 % | 100 % | `make yield`, model on the extracted op-amp and array |
 
 ## Use
 
@@ -63,7 +63,8 @@ These need the machine's EDA tools on the PATH: ngspice with XSPICE d_cosim, Ica
 OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, Netgen, KLayout, and `signoff`, the project's sign-off command. The
 sky130A kit is read from `$PDK_ROOT`. Python 3.11 runs the model, the analysis scripts, the layout script and the
 tests, and every target above first installs the pinned numpy, scipy, matplotlib, pytest and klayout of
-requirements.txt from PyPI. `make cal` takes about 31 minutes on the extracted op-amp and array, most of it in the
+requirements.txt from PyPI. `make cal` takes about 22 minutes on the extracted op-amp and array with the machine's eight
+cores busy (`signoff sim` of the cal bench at tt beside two other corners and five other runs), most of it in the
 supply-ramp transient, where the op-amps' drawn fingers triple the filter's transistor count.
 
 `signoff` judges every row of the specification at every corner, and its last line is the verdict. Only a last line

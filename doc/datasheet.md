@@ -165,25 +165,28 @@ The 10 samples at tt are the locked row corner_mismatch of CI, given in the tabl
 The record holds no tt samples, so the plot of the calibrated corner shows ss_cold and ff_hot only.
 
 `make crossings` runs the op-amp, comparator, bias and cal benches once at corners that cross the specification's
-ranges, and the cal bench once with rst_n released 0.2 us into the 1 us supply ramp. The record is
-results/crossings.txt. The hot, passives-high crossing (tt_hot_rc_high: tt, 1.8 V, 85 C, resistors and capacitors
-high) is now in the target's list but not yet in the record.
+ranges, and the cal bench once with rst_n released 0.2 us into the 1 us supply ramp, on the extracted op-amp and
+array. The record is results/crossings.txt.
 
-| Crossing | Process, supply, temperature, passives | Code | Corner error after calibration |
-|---|---|---|---|
-| ss_cold_rc_typical | ss, 1.7 V, -40 C, typical | 16 | -1.06 % |
-| ff_hot_1v7 | ff, 1.7 V, 85 C, low | 29 | +0.80 % |
-| ss_hot_rc_low | ss, 1.7 V, 85 C, low | 30 | +0.80 % |
-| ff_cold_rc_high | ff, 1.9 V, -40 C, high | 3 | -1.17 % |
-| tt_cold_rc_low | tt, 1.8 V, -40 C, low | 31 | +4.11 % |
-| early reset release, tt | tt, 1.8 V, 27 C, typical | 14 | -0.23 % |
+| Crossing | Process, supply, temperature, passives | Count | Code | Corner error after calibration |
+|---|---|---|---|---|
+| ss_cold_rc_typical | ss, 1.7 V, -40 C, typical | 122 | 16 | -0.95 % |
+| ff_hot_1v7 | ff, 1.7 V, 85 C, low | 98 | 29 | +0.86 % |
+| ss_hot_rc_low | ss, 1.7 V, 85 C, low | 96 | 30 | +0.87 % |
+| ff_cold_rc_high | ff, 1.9 V, -40 C, high | 162 | 3 | -1.10 % |
+| tt_cold_rc_low | tt, 1.8 V, -40 C, low | 92 | 31 | +4.17 % |
+| tt_hot_rc_high | tt, 1.8 V, 85 C, high | 169 | 1 | -0.52 % |
+| early reset release, tt | tt, 1.8 V, 27 C, typical | 128 | 13 | +1.85 % |
 
 Resistors and capacitors low at -40 C give an RC of about 0.72 of typical, below the 0.77 that code 31 reaches, so
-that crossing misses the 4 % limit by 0.11 % and is listed as open. Every block bench kept working at every
-crossing. The smallest op-amp margins in its own bench were 63.6 degrees differential and 50.7 degrees common mode,
-and both start-ups settled within 5 mV. The comparator decided both overdrive cases and the start of the ramp
-correctly at every crossing (od_ok and start_low, read from the runs' logs), and its differential kick settled
-within 19 ns.
+that crossing misses the 4 % limit by 0.17 % and is listed as open. Resistors and capacitors high at 85 C calibrate
+at code 1, one unit above the bank's bottom, as finding 22 of the design review records. The early release counts 2
+more than the release after the ramp (126 at tt) and lands 2.0 % above it, within the limit; the reset condition of
+the ports asks for rst_n low until vdd and vref are in range. Every block bench kept working at every crossing. The
+smallest op-amp margins in its own bench were 59.1 degrees differential (ss_hot_rc_low) and 51.4 degrees common
+mode (tt_cold_rc_low), and both start-ups settled within 18 mV of vcm. The comparator decided both overdrive cases
+and the start of the ramp correctly at every crossing (od_ok and start_low, read from the runs' logs), and its
+differential kick settled within 19 ns.
 
 ## Model
 
@@ -219,23 +222,24 @@ places the balance of the comparator inputs about 1.7 cycles before the cal benc
 bench's trip offset of about 4 mV makes up the difference, so the count agrees while the split between the two
 terms is not confirmed by the transistors.
 
-The yield record was made before the op-amp was drawn, on the extracted array with the schematic op-amp and the
-earlier two-pole fit, and has not been re-run. `make yield` runs the model's block benches over 10 fixed-seed
-mismatch samples at each corner, takes the mean and
-spread of every model input over them, and draws 1,000 parts a corner from normal distributions of those spreads,
-each with a clock phase drawn uniformly over a cycle (seeds 20261223 to 20261225). The record is results/yield.txt.
+`make yield` runs the model's block benches (extracted op-amp and array, schematic comparator and bias) over 10
+fixed-seed mismatch samples at each corner, takes the mean and spread of every model input over them, and draws
+1,000 parts a corner from normal distributions of those spreads, each with a clock phase drawn uniformly over a
+cycle (seeds 20261223 to 20261225). The record is results/yield.txt, made with the op-amp's pole and zero fit of the
+model section.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Share within ±4 % after calibration | 100.0 % | 100.0 % | 100.0 % |
-| Share within ±2 % after calibration | 100.0 % | 97.5 % | 98.6 % |
-| Mean and sigma of the corner error after calibration | -0.33 %, 0.46 % | +0.19 %, 0.39 % | +0.61 %, 0.31 % |
-| Worst draw (code) | +1.76 % (13) | -2.38 % (4) | +2.35 % (28) |
+| Share within ±2 % after calibration | 100.0 % | 96.1 % | 98.0 % |
+| Mean and sigma of the corner error after calibration | -0.33 %, 0.50 % | +0.12 %, 0.48 % | +0.60 %, 0.37 % |
+| Worst draw (code) | +1.66 % (13) | -2.43 % (4) | +2.32 % (28) |
 
 The largest spreads among the inputs are the comparator's trip offset (0.74 to 0.99 mV sigma at its inputs, twice
-that on the ramp), the op-amp's offset (0.21 mV sigma) and the threshold ladder's trip amplitude (0.14 % sigma).
-The unit resistor spreads by 0.07 % and the unit capacitor by 0.007 % over the samples, because each filter
-resistor and capacitor averages many units.
+that on the ramp), the op-amp's offset (0.58 mV sigma on the extracted op-amp, against 0.21 mV on the schematic
+op-amp in the earlier record; each finger of the extracted cell draws its own mismatch, and the cause of the wider
+spread has not been examined) and the threshold ladder's trip amplitude (0.14 % sigma). The unit resistor spreads by 0.07 % and the unit
+capacitor by 0.007 % over the samples, because each filter resistor and capacitor averages many units.
 
 ## Plots
 
@@ -252,13 +256,13 @@ array with the schematic op-amp (`make mismatch`, results/mismatch.txt), with th
 
 ![THD spectrum](thd_spectrum.png)
 
-The output spectrum of the thd bench at tt, codes 0, 16 and 31, on the extracted array with the schematic op-amp
-(`make spectra`, recorded in results/thd_spectrum.csv).
+The output spectrum of the thd bench at tt, codes 0, 16 and 31, on the extracted op-amp and array (`make spectra`,
+recorded in results/thd_spectrum.csv).
 
 ![Noise spectrum](noise_spectrum.png)
 
-The differential output noise density of the noise bench at tt, codes 0, 16 and 31, on the extracted array with
-the schematic op-amp (`make spectra`, results/noise_spectrum.csv).
+The differential output noise density of the noise bench at tt, codes 0, 16 and 31, on the extracted op-amp and
+array (`make spectra`, results/noise_spectrum.csv).
 
 ![Op-amp layout](opamp.png)
 
@@ -306,8 +310,7 @@ routed engine draws 0.030 mW at the typical library and 32 MHz, against 0.205 mW
 Every row of the specification is met at tt, ss_cold and ff_hot on the extracted op-amp and RC array. These items
 stay open and are listed in signoff/pending:
 
-- Resistors and capacitors low at -40 C (tt, 1.8 V) put the corner at +4.11 % after calibration at code 31 on the
-  extracted array with the schematic op-amp, because the specification fixes the bank's span and the RC there lies
-  below what code 31 reaches.
-- The hot, passives-high crossing (tt, 1.8 V, 85 C) has not been run yet.
-- The mismatch, crossing, yield and spectra records have not been re-run on the extracted op-amp.
+- Resistors and capacitors low at -40 C (tt, 1.8 V) put the corner at +4.17 % after calibration at code 31 on the
+  extracted op-amp and array (`make crossings`), because the specification fixes the bank's span and the RC there
+  lies below what code 31 reaches.
+- The mismatch record (`make mismatch`) has not been re-run on the extracted op-amp.
