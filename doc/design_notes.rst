@@ -254,6 +254,18 @@ Records beside CI
    each for the filter deck at 32 codes) then took the machine past its 23 GB, and the kernel killed CI's model run
    in the bank_bits_swapped fault and its bank run at ff_hot, which failed that CI run. CI was run again alone, and
    the records on the extracted op-amp wait for a run of their own, after the cal transient is made faster.
+   With the faster transient (below) they were run alone: ``make spectra`` and ``make yield`` beside the three
+   cal runs that checked the step, then ``make crossings`` and ``make mismatch`` together, about two hours and ten
+   minutes for the 40 cal runs.
+
+Calibrated corner over the seeds at ss_cold
+   In ``make mismatch`` on the extracted op-amp, sample 5 at ss_cold counted 158 where the nominal run counts 159,
+   and latched code 4 at -2.04 %, within the specification's 4 % but outside the plan's 1.5 %. At the bottom of
+   the bank one code moves the corner by about 2.5 %, and the nominal count lies next to the quotient threshold
+   between codes 3 and 4, so any draw that moves the count by one crosses it. Which draw does so in sample 5 was
+   not separated; the op-amp's offset spreads wider on the extracted cell (0.58 mV sigma in the yield record,
+   0.21 mV on the schematic). No change was made: the engine's constants stay as set from tt, and the yield record gives 96.1 % of the draws within 2 %
+   at ss_cold.
 
 Cal transient's time step
    On the extracted op-amp one cal run took about 31 minutes, 53,863 time points for 11 us. Two settings made

@@ -98,13 +98,12 @@ with every cell a schematic, recorded in results/schematic.txt before the op-amp
 carried estimated wire loads). The engine's constants and the third unit of each lead capacitor were set on the
 extracted array, so the schematic columns show the circuit away from its design point (Q and the ff_hot corner miss
 there). CI runs the mismatch samples at tt only. The samples at ss_cold and ff_hot come from `make mismatch`
-(results/mismatch.txt), which was recorded on the extracted array with the schematic op-amp and has not been re-run
-on the extracted op-amp.
+(results/mismatch.txt), on the extracted op-amp and array.
 
 | Figure | Limit | tt, extracted | ss_cold, extracted | ff_hot, extracted | tt, schematic | ss_cold, schematic | ff_hot, schematic | Bench |
 |---|---|---|---|---|---|---|---|---|
 | Corner error after calibration | within ±4 % | -0.16 % | +0.44 % | +0.90 % | +1.52 % | +0.04 % | +2.33 % | cal |
-| Corner error after calibration, 10 fixed-seed mismatch samples | within ±4 % | -0.43 to +0.30 % | +0.01 to +0.53 % (schematic op-amp) | +0.53 to +1.03 % (schematic op-amp) | +1.23 to +2.08 % | -0.25 to +0.60 % | +2.03 to +4.49 % | cal |
+| Corner error after calibration, 10 fixed-seed mismatch samples | within ±4 % | -0.43 to +0.30 % | -2.04 to +0.91 % | +0.63 to +1.36 % | +1.23 to +2.08 % | -0.25 to +0.60 % | +2.03 to +4.49 % | cal |
 | Corner error before trim (code 16) | reported | -4.06 % | -24.36 % | +25.88 % | -4.21 % | -24.45 % | +25.55 % | cal |
 | Code latched after reset release | 10 us | 4.89 us | 5.92 us | 3.99 us | 4.96 us | 5.99 us | 4.05 us | cal |
 | Power after calibration | 4.5 mW at tt | 2.86 mW analog, 0.030 mW engine, 2.89 mW in all |  |  | 3.01 mW | 2.97 mW | 3.07 mW | cal |
@@ -155,14 +154,20 @@ from `signoff run signoff/opamp.toml` on the extracted cell, which CI repeats.
 
 ## Mismatch and crossings
 
-The records in this section were made on the extracted RC array with the schematic op-amp, before the op-amp was
-drawn. On the extracted op-amp one cal transient takes about 31 minutes a corner, and their re-run is an open item.
+`make mismatch` runs the cal bench with 10 fixed-seed mismatch samples at tt, ss_cold and ff_hot on the extracted
+op-amp and array, recorded with each sample's code and corner in results/mismatch.txt. Its tt samples are those of
+CI's row corner_mismatch and gave the same figures.
 
-`make mismatch` ran the cal bench with 10 fixed-seed mismatch samples at ss_cold and ff_hot on the extracted array,
-recorded with each sample's code and corner in results/mismatch.txt. Every sample latched the nominal code (3 at
-ss_cold, 29 at ff_hot), and the corner lands from +0.01 to +0.53 % at ss_cold and from +0.53 to +1.03 % at ff_hot.
-The 10 samples at tt are the locked row corner_mismatch of CI, given in the table above on the extracted op-amp.
-The record holds no tt samples, so the plot of the calibrated corner shows ss_cold and ff_hot only.
+| Corner | Count, nominal and samples | Code | Corner error after calibration, samples | Power after calibration |
+|---|---|---|---|---|
+| tt | 126, 126 to 127 | 14 at every sample | -0.43 to +0.30 % (nominal -0.16 %) | 2.75 to 2.96 mW |
+| ss_cold | 159, 158 to 160 | 3, and 4 at sample 5 | -2.04 to +0.91 % (nominal +0.44 %) | 2.53 to 2.75 mW |
+| ff_hot | 97, 97 to 98 | 29 at every sample | +0.63 to +1.36 % (nominal +0.90 %) | 2.96 to 3.15 mW |
+
+Every sample lies within the specification's 4 %. Sample 5 at ss_cold counts 158 and latches code 4 at -2.04 %,
+outside the plan's 1.5 %: at the bottom of the bank one code moves the corner by about 2.5 %, and the count lies
+near the quotient threshold between codes 3 and 4, so one count less crosses it. The model's yield record foresees
+it (96.1 % of draws within 2 % at ss_cold, worst -2.43 % at code 4).
 
 `make crossings` runs the op-amp, comparator, bias and cal benches once at corners that cross the specification's
 ranges, and the cal bench once with rst_n released 0.2 us into the 1 us supply ramp, on the extracted op-amp and
@@ -250,8 +255,8 @@ deck, with the ideal 1.00 MHz Butterworth response dashed (`make response`, reco
 
 ![Calibrated corner over corners and seeds](calibrated_corner.png)
 
-The corner error after calibration at ss_cold and ff_hot, nominal and 10 mismatch samples each, on the extracted
-array with the schematic op-amp (`make mismatch`, results/mismatch.txt), with the crossings' nominal runs
+The corner error after calibration at tt, ss_cold and ff_hot, nominal and 10 mismatch samples each, on the
+extracted op-amp and array (`make mismatch`, results/mismatch.txt), with the crossings' nominal runs
 (`make crossings`, results/crossings.txt) on the same netlists.
 
 ![THD spectrum](thd_spectrum.png)
@@ -307,10 +312,9 @@ routed engine draws 0.030 mW at the typical library and 32 MHz, against 0.205 mW
 
 ## Open items
 
-Every row of the specification is met at tt, ss_cold and ff_hot on the extracted op-amp and RC array. These items
-stay open and are listed in signoff/pending:
+Every row of the specification is met at tt, ss_cold and ff_hot on the extracted op-amp and RC array. One crossing
+stays open and is listed in signoff/pending:
 
 - Resistors and capacitors low at -40 C (tt, 1.8 V) put the corner at +4.17 % after calibration at code 31 on the
   extracted op-amp and array (`make crossings`), because the specification fixes the bank's span and the RC there
   lies below what code 31 reaches.
-- The mismatch record (`make mismatch`) has not been re-run on the extracted op-amp.
