@@ -91,7 +91,9 @@ prints.
 
 `.ci/run` installs make if it is missing, checks for the machine's tools and OpenROAD-flow-scripts, and runs
 `make test`, which builds the engine and both drawn cells from source, and prints its wall time at the end. A whole
-run on a clean clone of commit 2f4bfd6, with an empty HOME, took 5596 s on 8 cores and ended in SIGNOFF PASS for biquad.toml, opamp.toml and rc_array.toml, with
-the items of signoff/pending open. The longest parts are the 13 whole-circuit cal transients on the extracted op-amp
-and array, about 31 minutes each with ngspice's KLU solver, run eight at a time. An earlier run of the same commit
-failed two items when records running beside it took the machine out of memory (see the design notes).
+run on a clean clone of commit 3fc35c3, with an empty HOME, took 4752 s on 8 cores and ended in SIGNOFF PASS for
+biquad.toml, opamp.toml and rc_array.toml, with the items of signoff/pending open; its first 20 minutes shared the
+machine with the last four cal runs of `make mismatch`. The longest parts are the 13 whole-circuit cal transients on
+the extracted op-amp and array, 20 to 26 minutes each with ngspice's KLU solver, run eight at a time, and the nine
+thd transients. The later commits change the records, the docs and one line of signoff/pending that names no check
+(the mismatch record, now re-run).
