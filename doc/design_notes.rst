@@ -260,25 +260,26 @@ Records beside CI
 
 Calibrated corner over the seeds at ss_cold
    In ``make mismatch`` on the extracted op-amp, sample 5 at ss_cold counted 158 where the nominal run counts 159,
-   and latched code 4 at -2.04 %, within the specification's 4 % but outside the plan's 1.5 %. At the bottom of
-   the bank one code moves the corner by about 2.5 %, and the nominal count lies next to the quotient threshold
-   between codes 3 and 4, so any draw that moves the count by one crosses it. Which draw does so in sample 5 was
-   not separated; the op-amp's offset spreads wider on the extracted cell (0.58 mV sigma in the yield record,
-   0.21 mV on the schematic). No change was made: the engine's constants stay as set from tt, and the yield record gives 96.1 % of the draws within 2 %
-   at ss_cold.
+   and latched code 4 at -2.04 %, within the specification's 4 % but outside the plan's 1.5 %. At the bottom of the
+   bank one code moves the corner by about 2.5 %, and the nominal count lies next to the quotient threshold between
+   codes 3 and 4, so any draw that moves the count by one crosses it. Which draw does so in sample 5 was not
+   separated; the op-amp's offset spreads wider on the extracted cell (0.58 mV sigma in the yield record, 0.21 mV
+   on the schematic). No change was made: the engine's constants stay as set from tt, and the yield record gives
+   96.1 % of the draws within 2 % at ss_cold.
 
 Cal transient's time step
-   On the extracted op-amp one cal run took about 31 minutes, 53,863 time points for 11 us. Two settings made
-   most of them: ngspice cuts the truncation-error tolerance trtol from 7 to 1 for the whole circuit once the
-   engine's XSPICE bridges are in, so the comparator's regeneration at every clock edge took about 50 steps of
-   10 ps, and the 0.5 ns transient step also capped every step between edges. The pass-1 deck of CI's tt run, cut at 3 us and
-   run three ways side by side, took 660 s as it was, 442 s with ``set xtrtol=7`` and 591 s with a 2 ns step. The cal bench now keeps trtol at 7 in
-   pass 1 and takes a 2 ns step. ``signoff sim signoff/biquad.toml cal`` at tt, ss_cold and ff_hot (schematic
-   comparator and bias, extracted op-amp and array) gave the same count (126, 159, 97), code (14, 3, 29), power
-   (2.8575, 2.6420, 3.0538 mW), calibrated corner (-0.1579, +0.4431, +0.9043 %), untrimmed corner and start-up
-   figure as CI's run of the previous bench, and trip times within 0.001 cycle; the replica's start against the
-   clock edge moved by up to 0.002 cycle (60 ps), the resolution of the coarser step. A run now takes about 22
-   minutes at tt with the machine's eight cores busy, against 33 minutes under CI's load before.
+   On the extracted op-amp one cal run took about 31 minutes, 53,863 time points for 11 us. Two settings made most
+   of them: ngspice cuts the truncation-error tolerance trtol from 7 to 1 for the whole circuit once the engine's
+   XSPICE bridges are in, so the comparator's regeneration at every clock edge took about 50 steps of 10 ps, and
+   the 0.5 ns transient step also capped every step between edges. The pass-1 deck of CI's tt run, cut at 3 us and
+   run three ways side by side, took 660 s as it was, 442 s with ``set xtrtol=7`` and 591 s with a 2 ns step. The
+   cal bench now keeps trtol at 7 in pass 1 and takes a 2 ns step. ``signoff sim signoff/biquad.toml cal`` at tt,
+   ss_cold and ff_hot (schematic comparator and bias, extracted op-amp and array) gave the same count (126, 159,
+   97), code (14, 3, 29), power (2.8575, 2.6420, 3.0538 mW), calibrated corner (-0.1579, +0.4431, +0.9043 %),
+   untrimmed corner and start-up figure as CI's run of the previous bench, and trip times within 0.001 cycle; the
+   replica's start against the clock edge moved by up to 0.002 cycle (60 ps), the resolution of the coarser step. A
+   run now takes about 22 minutes at tt with the machine's eight cores busy, against 33 minutes under CI's load
+   before.
 
 The op-amp's second pole
    The model's op-amp was fitted from its gain and phase at 1 MHz, where the lag beyond the first pole is too small

@@ -130,7 +130,8 @@ drawn op-amp and RC array, and a covering run on them is marked (extracted op-am
      - The drive switches open while the integrator is held in reset (a NOR of int_rst and the power-down), so the
        reset switch carries no current. The drive switches are 40 um NMOS, 0.4 kOhm at ss_cold, below 0.1 % of
        R_rep.
-     - Row corner at ss_cold (``cal``, extracted op-amp and array), the 10 seeds of ``make mismatch`` at tt, ss_cold and ff_hot (results/mismatch.txt, extracted op-amp and array)
+     - Row corner at ss_cold (``cal``, extracted op-amp and array), the 10 seeds of ``make mismatch`` at tt, ss_cold
+       and ff_hot (results/mismatch.txt, extracted op-amp and array)
        and ``make crossings``. The model bench measures the ramp's head start on the array alone, from the drive
        resistors' own capacitance, and its count agrees with the cal bench at every corner (row model).
    * - 17
