@@ -6,9 +6,6 @@ differential second-order Butterworth active-RC low-pass in the Tow-Thomas form,
 is timed against the 32 MHz clock. The calibration engine turns the count into the RC error e and sets a 5-bit
 capacitor code for f_set = 100 f_ideal / (100 + e) (Integrated realizations of reconfigurable low pass and band pass
 filters, section 4.3.5). The replica and the comparator then power down, and the engine gates its own clock.
-The engine keeps the measured quotient and forms the code from one of four C_MID constants, chosen by its static
-mode[1:0] input, for the octave modes of 0.5, 1, 2 and 4 MHz. The array has no octave segments yet, so the filter
-is built and characterised in mode 1 (1.00 MHz) alone.
 
 ```
 vref ──► drive ladder ──► vtp 1.1 V, vcm 0.8 V, vtn 0.5 V
@@ -16,8 +13,8 @@ vref ──► threshold ladder ──► vtp2 1.1 V, vtn2 0.5 V (decoupled)
 
 inp/inn ──► op-amp 1 (lossy integrator) ──► op-amp 2 (integrator) ──► outp/outn
                  ▲ capacitor banks, code[4:0]
-clk, rst_n, mode[1:0] ──► cal_engine ──► code, done, err
-                            ▲ cmp           │ int_rst, cal_en
+clk, rst_n ──► cal_engine ──► code, done, err
+                 ▲ cmp           │ int_rst, cal_en
 comparator ◄── summing strings ◄── replica (op-amp 3, replica R and C)
 ibias ──► bias mirrors ──► op-amps 1, 2, 3
 ```
