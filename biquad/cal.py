@@ -79,10 +79,7 @@ def pass_one(root, vdd, release, step):
         engine,
         reset_source(vdd, release),
         "rrst rst_src rst_n 50",
-        # the analog array has no octave segments yet, so the engine runs in mode 1 (1.00 MHz)
-        "vmode1 mode1 0 dc 0",
-        f"vmode0 mode0 0 dc {vdd}",
-        f"xeng clk rst_n cmp mode1 mode0 code4 code3 code2 code1 code0 done err cal_en int_rst vdd cal_engine_cosim vdd={vdd}",
+        f"xeng clk rst_n cmp code4 code3 code2 code1 code0 done err cal_en int_rst vdd cal_engine_cosim vdd={vdd}",
         ".control",
         # ngspice cuts the truncation-error tolerance trtol from 7 to 1 for the whole circuit once the engine's bridges
         # are in; the filter keeps ngspice's usual 7 (count, code, power and corner as with 1, design notes)

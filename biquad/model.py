@@ -20,10 +20,6 @@ CODES = 32
 RESET_CODE = 16
 SYNC_EDGES = 2
 
-# mode pins select f0 = 0.5 MHz x 2^mode; mode 1 is the specification's filter
-MODES = 4
-SPEC_MODE = 1
-
 # unit values of the plan, for the worked cases
 UNIT_OHMS = 40e3 / 17
 UNIT_FARADS = 77.5e-15
@@ -264,10 +260,8 @@ class Count:
 class Engine:
     """The calibration engine's integer arithmetic, bit for bit."""
 
-    def __init__(self, n0_16=41, knom_16=1978, c_mid_16=(809, 798, 773, 828), n_lo=64, n_hi=250, timeout=255):
-        if len(c_mid_16) != MODES:
-            raise ValueError(f"one C_MID per mode is needed, {len(c_mid_16)} given")
-        self.n0_16, self.knom_16, self.c_mid_16 = n0_16, knom_16, tuple(c_mid_16)
+    def __init__(self, n0_16=41, knom_16=1978, c_mid_16=798, n_lo=64, n_hi=250, timeout=255):
+        self.n0_16, self.knom_16, self.c_mid_16 = n0_16, knom_16, c_mid_16
         self.n_lo, self.n_hi, self.timeout = n_lo, n_hi, timeout
 
     def error_16(self, count):
@@ -275,17 +269,15 @@ class Engine:
         divisor = 16 * count - self.n0_16
         return (2 * 1600 * self.knom_16 + divisor) // (2 * divisor) - 1600
 
-    def units(self, count, mode=SPEC_MODE):
+    def units(self, count):
         quotient = self.error_16(count) + 1600
-        return (2 * self.c_mid_16[mode] * quotient + 25600) // 51200
+        return (2 * self.c_mid_16 * quotient + 25600) // 51200
 
-    def result(self, count, mode=SPEC_MODE):
-        """(code, err) for a count in a mode; None stands for a count that never ended (timeout)."""
-        if not 0 <= mode < MODES:
-            raise ValueError(f"mode {mode} is not one of 0 to {MODES - 1}")
+    def result(self, count):
+        """(code, err) for a count; None stands for a count that never ended (timeout)."""
         if count is None or count >= self.timeout or not self.n_lo <= count <= self.n_hi:
             return RESET_CODE, True
-        return clamp_code(self.units(count, mode)), False
+        return clamp_code(self.units(count)), False
 
 
 @dataclass(frozen=True)

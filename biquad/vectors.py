@@ -5,13 +5,12 @@ import re
 import sys
 from pathlib import Path
 
-from .model import MODES, Engine
+from .model import Engine
 
 ROOT = Path(__file__).resolve().parents[1]
 PACKAGE = ROOT / "rtl/cal_pkg.sv"
 ENGINE = ROOT / "rtl/cal_engine.sv"
-C_MIDS = tuple(f"C_MID{mode}_16" for mode in range(MODES))
-PACKAGE_CONSTANTS = ("N0_16", "KNOM_16", *C_MIDS, "N_LO", "N_HI")
+PACKAGE_CONSTANTS = ("N0_16", "KNOM_16", "C_MID_16", "N_LO", "N_HI")
 
 # the cycle that sees the trip is counted, so no count ends below 1
 FIRST_COUNT = 1
@@ -40,8 +39,7 @@ def rtl_constants(package_text, engine_text):
 
 def engine_for(constants):
     """The model's engine at the RTL's constants, which must equal the model's own defaults."""
-    arguments = dict(n0_16=constants["N0_16"], knom_16=constants["KNOM_16"],
-                     c_mid_16=tuple(constants[name] for name in C_MIDS),
+    arguments = dict(n0_16=constants["N0_16"], knom_16=constants["KNOM_16"], c_mid_16=constants["C_MID_16"],
                      n_lo=constants["N_LO"], n_hi=constants["N_HI"], timeout=constants["COUNT_MAX"])
     defaults = {name: parameter.default for name, parameter in inspect.signature(Engine).parameters.items()
                 if parameter.default is not inspect.Parameter.empty}
@@ -53,27 +51,22 @@ def engine_for(constants):
 
 
 def expected(engine, count):
-    """The code in every mode and the error flag, which no mode changes."""
-    results = [engine.result(count, mode) for mode in range(MODES)]
-    for code, err in results:
-        if not isinstance(code, int) or not 0 <= code < 32 or err not in (True, False):
-            raise VectorError(f"the model gives code {code!r}, err {err!r} for count {count}")
-    if len({err for _, err in results}) != 1:
-        raise VectorError(f"the model's error flag for count {count} depends on the mode")
-    return (*(code for code, _ in results), int(results[0][1]))
+    code, err = engine.result(count)
+    if not isinstance(code, int) or not 0 <= code < 32 or err not in (True, False):
+        raise VectorError(f"the model gives code {code!r}, err {err!r} for count {count}")
+    return code, int(err)
 
 
 def lines(constants):
     engine = engine_for(constants)
     timeout = constants["COUNT_MAX"]
     header = [constants[name] for name in PACKAGE_CONSTANTS] + [timeout]
-    codes = " ".join(f"code{mode}" for mode in range(MODES))
-    text = ["# engine " + " ".join(PACKAGE_CONSTANTS) + " COUNT_MAX",
+    text = ["# engine N0_16 KNOM_16 C_MID_16 N_LO N_HI COUNT_MAX",
             "engine " + " ".join(str(value) for value in header),
-            f"# trip count {codes} err, then timeout {codes} err for a comparator that never trips"]
+            "# trip count code err, then timeout code err for a comparator that never trips"]
     for count in range(FIRST_COUNT, timeout + 1):
-        text.append(" ".join(str(value) for value in ("trip", count, *expected(engine, count))))
-    text.append(" ".join(str(value) for value in ("timeout", *expected(engine, None))))
+        text.append("trip {} {} {}".format(count, *expected(engine, count)))
+    text.append("timeout {} {}".format(*expected(engine, None)))
     return text
 
 

@@ -9,7 +9,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # inputs
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n cmp mode[*]}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n cmp}]
 
 # rst_n is released by the chip at any phase of clk, so it has no input delay
 # and its recovery and removal checks are cut.
@@ -21,10 +21,6 @@ set_false_path -from [get_ports rst_n]
 # that keeps its wire short and no hold check.
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports cmp]
 set_false_path -hold -from [get_ports cmp]
-
-# mode is a static pin, set by the chip between uses of the filter and sampled by mode_sync alone, so it has no
-# input delay and no timed path
-set_false_path -from [get_ports {mode[*]}]
 
 # outputs
 set outputs [get_ports {code[*] done err cal_en int_rst}]

@@ -38,8 +38,7 @@ if {$::env(GATE) eq "held"} {
 }
 
 # clocked pins
-# A held gate leaves only the latch, the AND and the two mode_sync flops ahead of the gate clocked, and an open
-# gate clocks every flop.
+# A held gate leaves only the latch and the AND clocked, and an open gate clocks every flop.
 set clocked 0
 set flops [all_registers -edge_triggered]
 foreach pin [get_pins -of_objects $flops -filter "is_register_clock == 1"] {
@@ -47,11 +46,7 @@ foreach pin [get_pins -of_objects $flops -filter "is_register_clock == 1"] {
     incr clocked
   }
 }
-set free [llength [get_cells -quiet -filter "full_name =~ *mode_sync*" $flops]]
-if {$free != 2} {
-  error "$free flops named mode_sync, not 2"
-}
-set expected [expr {$::env(GATE) eq "held" ? $free : [llength $flops]}]
+set expected [expr {$::env(GATE) eq "held" ? 0 : [llength $flops]}]
 if {[llength $flops] == 0 || $clocked != $expected} {
   error "$clocked of [llength $flops] flops clocked with the gate $::env(GATE)"
 }

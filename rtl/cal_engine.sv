@@ -3,10 +3,7 @@
 module cal_engine #(
     parameter int N0_16 = cal_pkg::N0_16,
     parameter int KNOM_16 = cal_pkg::KNOM_16,
-    parameter int C_MID0_16 = cal_pkg::C_MID0_16,
-    parameter int C_MID1_16 = cal_pkg::C_MID1_16,
-    parameter int C_MID2_16 = cal_pkg::C_MID2_16,
-    parameter int C_MID3_16 = cal_pkg::C_MID3_16,
+    parameter int C_MID_16 = cal_pkg::C_MID_16,
     parameter int N_LO = cal_pkg::N_LO,
     parameter int N_HI = cal_pkg::N_HI,
     parameter int SETTLE_CYCLES = cal_pkg::SETTLE_CYCLES
@@ -14,7 +11,6 @@ module cal_engine #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cmp,
-    input  logic [1:0] mode,
     output logic [4:0] code,
     output logic       done,
     output logic       err,
@@ -56,8 +52,6 @@ module cal_engine #(
   logic [QUOTIENT_W-1:0] quotient;
   logic [4:0] code_next;
   logic [4:0] code_value;
-  logic [1:0] mode_sync;
-  logic [1:0] mode_applied;
 
   // count difference and dividend
   logic [DIVISOR_W-1:0] difference;
@@ -74,31 +68,18 @@ module cal_engine #(
   assign fits = partial >= {1'b0, divisor};
 
   // code thresholds
-  // The rounded units (2 C_MID q + UNIT_HALF) / (2 UNIT_HALF) rise with q, so the clamped code is the number of
+  // The rounded units (2 C_MID_16 q + UNIT_HALF) / (2 UNIT_HALF) rise with q, so the clamped code is the number of
   // thresholds q reaches, and no divider is needed. Threshold k is the smallest q that gives 36 + k units.
-  function automatic int threshold(int units, int c_mid_16);
-    return (UNIT_HALF * (2 * units - 1) + 2 * c_mid_16 - 1) / (2 * c_mid_16);
+  function automatic int threshold(int units);
+    return (UNIT_HALF * (2 * units - 1) + 2 * C_MID_16 - 1) / (2 * C_MID_16);
   endfunction
 
-  function automatic int c_mid(int mode_index);
-    case (mode_index)
-      0: return C_MID0_16;
-      1: return C_MID1_16;
-      2: return C_MID2_16;
-      default: return C_MID3_16;
-    endcase
-  endfunction
-
-  logic [32:1] reached_in[4];
   logic [32:1] reached;
 
-  for (genvar m = 0; m < 4; m++) begin : g_mode
-    for (genvar k = 1; k < 32; k++) begin : g_threshold
-      assign reached_in[m][k] = int'(quotient) >= threshold(36 + k, c_mid(m));
-    end
-    assign reached_in[m][32] = 1'b0;
+  for (genvar k = 1; k < 32; k++) begin : g_threshold
+    assign reached[k] = int'(quotient) >= threshold(36 + k);
   end
-  assign reached = reached_in[mode_sync];
+  assign reached[32] = 1'b0;
 
   // thermometer to code
   // Bit b of the count is set when the last reached threshold lies in [j 2^b, (j + 1) 2^b) for an odd j.
@@ -110,22 +91,14 @@ module cal_engine #(
     assign code_next[b] = |band;
   end
 
-  // mode
-  // mode is a static pin, so one flop on the free-running clock serves. After calibration a new mode reopens the
-  // clock gate in the next low phase, and the code follows on the second edge from the quotient that was kept.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) mode_sync <= 2'd1;
-    else mode_sync <= mode;
-  end
-
   // clock gate
   // The enable is latched while clk is low, so the gated clock cannot glitch. The gate closes after the edge that
-  // sets done and opens in the first low phase of clk after the reset clears done or the mode changes.
+  // sets done and opens in the first low phase of clk after the reset clears done.
   logic clk_enable;
   logic clk_gated;
 
   always_latch begin
-    if (!clk) clk_enable = !done || mode_sync != mode_applied;
+    if (!clk) clk_enable = !done;
   end
 
   assign clk_gated = clk & clk_enable;
@@ -149,7 +122,6 @@ module cal_engine #(
       quotient <= '0;
       code_value <= 5'd16;
       code <= 5'd16;
-      mode_applied <= 2'd1;
       done <= 1'b0;
       err <= 1'b0;
       cal_en <= 1'b1;
@@ -204,7 +176,6 @@ module cal_engine #(
 
         ROUND: begin
           code_value <= code_next;
-          mode_applied <= mode_sync;
           state <= LATCH;
         end
 
@@ -215,14 +186,6 @@ module cal_engine #(
           cal_en <= 1'b0;
           int_rst <= 1'b0;
           state <= HOLD;
-        end
-
-        // a fault keeps the reset code in every mode
-        HOLD: begin
-          if (mode_sync != mode_applied) begin
-            mode_applied <= mode_sync;
-            if (!fault) code <= code_next;
-          end
         end
 
         default: state <= HOLD;

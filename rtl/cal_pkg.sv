@@ -9,14 +9,7 @@ package cal_pkg;
   // (AC at codes 13 to 17).
   localparam int N0_16 = 41;
   localparam int KNOM_16 = 1978;
-
-  // capacitor units at the nominal count for each mode, f0 = 0.5 MHz x 2^mode, in 1/16 unit
-  // Mode 1 is the tt run's figure. The array has no octave segments yet, so modes 0, 2 and 3 hold estimates from the
-  // loop's droop (50.6, 48.3 and 51.8 units with 80, 20 and 8.9 kOhm), to be set from the tt run once it has.
-  localparam int C_MID0_16 = 809;
-  localparam int C_MID1_16 = 798;
-  localparam int C_MID2_16 = 773;
-  localparam int C_MID3_16 = 828;
+  localparam int C_MID_16 = 798;
 
   // count window, 0.5 and about 2 times N_nom, below the 255-cycle timeout
   localparam int N_LO = 64;

@@ -5,10 +5,7 @@ module cal_engine_tb;
   localparam real PERIOD = 31.25;
   localparam int N0_16 = cal_pkg::N0_16;
   localparam int KNOM_16 = cal_pkg::KNOM_16;
-  localparam int C_MID0_16 = cal_pkg::C_MID0_16;
-  localparam int C_MID1_16 = cal_pkg::C_MID1_16;
-  localparam int C_MID2_16 = cal_pkg::C_MID2_16;
-  localparam int C_MID3_16 = cal_pkg::C_MID3_16;
+  localparam int C_MID_16 = cal_pkg::C_MID_16;
   localparam int N_LO = cal_pkg::N_LO;
   localparam int N_HI = cal_pkg::N_HI;
   localparam int SETTLE_CYCLES = cal_pkg::SETTLE_CYCLES;
@@ -21,9 +18,6 @@ module cal_engine_tb;
   localparam int HOLD_CYCLES = 20;
   localparam int GATED_CYCLES = 300;
   localparam logic [4:0] RESET_CODE = 5'd16;
-  localparam logic [1:0] SPEC_MODE = 2'd1;
-  localparam int MODES = 4;
-  localparam int MODE_CYCLES = 6;
 
   // divider length follows the largest quotient in the window
   localparam int D_LO = 16 * N_LO - N0_16;
@@ -51,17 +45,13 @@ module cal_engine_tb;
   logic clk = 1'b0;
   logic rst_n = 1'b1;
   logic cmp = 1'b0;
-  logic [1:0] mode = SPEC_MODE;
   wire [4:0] code;
   wire done, err, cal_en, int_rst;
 
   cal_engine #(
       .N0_16(N0_16),
       .KNOM_16(KNOM_16),
-      .C_MID0_16(C_MID0_16),
-      .C_MID1_16(C_MID1_16),
-      .C_MID2_16(C_MID2_16),
-      .C_MID3_16(C_MID3_16),
+      .C_MID_16(C_MID_16),
       .N_LO(N_LO),
       .N_HI(N_HI),
       .SETTLE_CYCLES(SETTLE_CYCLES)
@@ -69,7 +59,6 @@ module cal_engine_tb;
       .clk(clk),
       .rst_n(rst_n),
       .cmp(cmp),
-      .mode(mode),
       .code(code),
       .done(done),
       .err(err),
@@ -87,9 +76,6 @@ module cal_engine_tb;
   int vector_cases = 0;
   bit case_ok;
   int mismatches;
-  int gated_edges = 0;
-
-  always @(posedge dut.clk_gated) gated_edges++;
 
   // unknowns are found by reduction, because Icarus 13 returns 1 from $isunknown of a concatenation of wires
   function automatic bit unknown(input logic [127:0] value);
@@ -145,9 +131,8 @@ module cal_engine_tb;
       miss(name, $sformatf("engine in state %0d, not %s, when reset was asserted", dut.state, target_name));
   endtask
 
-  // model vectors, vector_code in mode 1 and mode_code in every mode
+  // model vectors
   logic [4:0] vector_code[FIRST_COUNT:NO_TRIP];
-  logic [4:0] mode_code[MODES][FIRST_COUNT:NO_TRIP];
   logic vector_err[FIRST_COUNT:NO_TRIP];
   bit vector_loaded[FIRST_COUNT:NO_TRIP];
   int file_faults = 0;
@@ -158,19 +143,14 @@ module cal_engine_tb;
     if (file_faults <= 8) $display("FAIL vectors: %s", what);
   endtask
 
-  task automatic store_vector(input int line_number, input integer index, input integer code0, input integer code1,
-                              input integer code2, input integer code3, input integer err_value);
-    bit bad;
-    integer code_values[MODES];
-    code_values = '{code0, code1, code2, code3};
-    bad = unknown({index, err_value}) || index < FIRST_COUNT || index > NO_TRIP || err_value < 0 || err_value > 1;
-    for (int m = 0; m < MODES; m++)
-      if (unknown(code_values[m]) || code_values[m] < 0 || code_values[m] > 31) bad = 1'b1;
-    if (bad) file_fault($sformatf("line %0d holds a value out of range", line_number));
+  task automatic store_vector(input int line_number, input integer index, input integer code_value,
+                              input integer err_value);
+    if (unknown({index, code_value, err_value}) || index < FIRST_COUNT || index > NO_TRIP ||
+        code_value < 0 || code_value > 31 || err_value < 0 || err_value > 1)
+      file_fault($sformatf("line %0d holds a value out of range", line_number));
     else if (vector_loaded[index]) file_fault($sformatf("line %0d repeats a row", line_number));
     else begin
-      for (int m = 0; m < MODES; m++) mode_code[m][index] = 5'(code_values[m]);
-      vector_code[index] = mode_code[SPEC_MODE][index];
+      vector_code[index] = 5'(code_value);
       vector_err[index] = err_value[0];
       vector_loaded[index] = 1'b1;
     end
@@ -179,9 +159,8 @@ module cal_engine_tb;
   task automatic load_vectors();
     string path, line, kind, extra;
     int fd, items, line_number, rows;
-    integer index, err_value;
-    integer code_values[MODES];
-    integer header[9];
+    integer index, code_value, err_value;
+    integer header[6];
     bit have_header, at_end;
 
     have_header = 1'b0;
@@ -203,22 +182,18 @@ module cal_engine_tb;
         extra = "";
         items = $sscanf(line, "%s", kind);
         if (kind == "engine") begin
-          items = $sscanf(line, "%s %d %d %d %d %d %d %d %d %d %s", kind, header[0], header[1], header[2],
-                          header[3], header[4], header[5], header[6], header[7], header[8], extra);
-          if (items != 10 || have_header) file_fault($sformatf("line %0d: bad engine line", line_number));
+          items = $sscanf(line, "%s %d %d %d %d %d %d %s", kind, header[0], header[1], header[2],
+                          header[3], header[4], header[5], extra);
+          if (items != 7 || have_header) file_fault($sformatf("line %0d: bad engine line", line_number));
           else have_header = 1'b1;
         end else if (kind == "trip") begin
-          items = $sscanf(line, "%s %d %d %d %d %d %d %s", kind, index, code_values[0], code_values[1],
-                          code_values[2], code_values[3], err_value, extra);
-          if (items != 7 || index == NO_TRIP) file_fault($sformatf("line %0d: bad trip line", line_number));
-          else store_vector(line_number, index, code_values[0], code_values[1], code_values[2], code_values[3],
-                            err_value);
+          items = $sscanf(line, "%s %d %d %d %s", kind, index, code_value, err_value, extra);
+          if (items != 4 || index == NO_TRIP) file_fault($sformatf("line %0d: bad trip line", line_number));
+          else store_vector(line_number, index, code_value, err_value);
         end else if (kind == "timeout") begin
-          items = $sscanf(line, "%s %d %d %d %d %d %s", kind, code_values[0], code_values[1], code_values[2],
-                          code_values[3], err_value, extra);
-          if (items != 6) file_fault($sformatf("line %0d: bad timeout line", line_number));
-          else store_vector(line_number, NO_TRIP, code_values[0], code_values[1], code_values[2],
-                            code_values[3], err_value);
+          items = $sscanf(line, "%s %d %d %s", kind, code_value, err_value, extra);
+          if (items != 3) file_fault($sformatf("line %0d: bad timeout line", line_number));
+          else store_vector(line_number, NO_TRIP, code_value, err_value);
         end else file_fault($sformatf("line %0d not understood", line_number));
       end
     end
@@ -227,12 +202,10 @@ module cal_engine_tb;
 
     // stale vectors from other constants
     if (!have_header) file_fault("no engine line");
-    else if (header[0] !== N0_16 || header[1] !== KNOM_16 || header[2] !== C_MID0_16 || header[3] !== C_MID1_16 ||
-             header[4] !== C_MID2_16 || header[5] !== C_MID3_16 || header[6] !== N_LO || header[7] !== N_HI ||
-             header[8] !== TIMEOUT)
-      file_fault($sformatf("made for N0_16 %0d KNOM_16 %0d C_MID_16 %0d %0d %0d %0d N_LO %0d N_HI %0d timeout %0d",
-                           header[0], header[1], header[2], header[3], header[4], header[5], header[6],
-                           header[7], header[8]));
+    else if (header[0] !== N0_16 || header[1] !== KNOM_16 || header[2] !== C_MID_16 ||
+             header[3] !== N_LO || header[4] !== N_HI || header[5] !== TIMEOUT)
+      file_fault($sformatf("made for N0_16 %0d KNOM_16 %0d C_MID_16 %0d N_LO %0d N_HI %0d timeout %0d",
+                           header[0], header[1], header[2], header[3], header[4], header[5]));
 
     rows = 0;
     for (int i = FIRST_COUNT; i <= NO_TRIP; i++) rows += vector_loaded[i];
@@ -309,7 +282,7 @@ module cal_engine_tb;
   // one run to the result of a count's vector, with cmp high from reset if asked, rising at fraction of a cycle
   // after its edge and falling again after edge fall_after
   task automatic run_vector(input string name, input int count, input bit cmp_at_reset, input real fraction,
-                            input int fall_after, input bit report_now = 1'b1);
+                            input int fall_after);
     bit found;
     logic [4:0] exp_code;
     logic exp_err;
@@ -321,82 +294,12 @@ module cal_engine_tb;
       run_sequence(name, rise_after, fraction, fall_after, latch_edge + HOLD_CYCLES, latch_edge, SETTLE_CYCLES,
                    exp_err, exp_code);
     end
-    if (report_now) report(name);
-  endtask
-
-  function automatic logic [1:0] mode_step(input int index);
-    case (index)
-      0: return 2'd0;
-      1: return 2'd2;
-      2: return 2'd3;
-      default: return SPEC_MODE;
-    endcase
-  endfunction
-
-  // After the latch the mode steps through 0, 2, 3 and back to 1, a change a fraction of a cycle after an edge.
-  // The code must take each mode's vector by the second edge with no new count, and the clock gate must close again.
-  task automatic step_modes(input string name, input int count);
-    logic [4:0] old_code, new_code;
-    logic [7:0] held_count;
-    int edges;
-    old_code = vector_code[count];
-    held_count = dut.count;
-    for (int i = 0; i < MODES; i++) begin
-      new_code = vector_err[count] ? RESET_CODE : mode_code[mode_step(i)][count];
-      #(PERIOD * 0.3) mode = mode_step(i);
-      for (int k = 1; k <= MODE_CYCLES; k++) begin
-        @(posedge clk);
-        #1 check_outputs(name, k, k >= 2 ? new_code : (code === new_code ? new_code : old_code), 1'b1,
-                         vector_err[count], 1'b0, 1'b0);
-        if (k == 3) edges = gated_edges;
-      end
-      checks++;
-      if (dut.count !== held_count || gated_edges != edges || dut.clk_enable !== 1'b0)
-        miss(name, $sformatf("mode %0d: count %0d (held %0d), %0d gated edges after the change settled, enable %b",
-                             mode_step(i), dut.count, held_count, gated_edges - edges, dut.clk_enable));
-      old_code = new_code;
-    end
+    report(name);
   endtask
 
   task automatic run_count(input string name, input int count, input real fraction);
     vector_cases++;
-    run_vector(name, count, 1'b0, fraction, NEVER, 1'b0);
-    if (vector_loaded[count]) step_modes(name, count);
-    report(name);
-  endtask
-
-  // The mode changes a fraction of a cycle after edge change_after, where the engine must be in state target.
-  // Until the latch the outputs hold their reset values, and from two edges after both the latch and the change
-  // the code is the new mode's vector.
-  task automatic run_mode_in(input string name, input logic [2:0] target, input string target_name,
-                             input int change_after, input logic [1:0] new_mode, input int count);
-    bit found;
-    logic [4:0] exp_code, new_code;
-    logic exp_err;
-    int rise_after, latch_edge, settled_edge;
-    begin_case();
-    mode = SPEC_MODE;
-    expect_count(name, count, found, exp_code, exp_err, rise_after, latch_edge);
-    if (found) begin
-      new_code = exp_err ? RESET_CODE : mode_code[new_mode][count];
-      settled_edge = (latch_edge > change_after ? latch_edge : change_after) + 2;
-      reset_engine(name, 1'b0);
-      for (int k = 1; k <= settled_edge + HOLD_CYCLES; k++) begin
-        @(posedge clk);
-        #1;
-        if (k < latch_edge) check_outputs(name, k, RESET_CODE, 1'b0, 1'b0, 1'b1, k < SETTLE_CYCLES);
-        else if (k >= settled_edge) check_outputs(name, k, new_code, 1'b1, exp_err, 1'b0, 1'b0);
-        else check_outputs(name, k, code === new_code ? new_code : exp_code, 1'b1, exp_err, 1'b0, 1'b0);
-        if (k == change_after) begin
-          #(PERIOD * 0.4 - 1);
-          check_state(name, target, target_name);
-          mode = new_mode;
-        end
-        if (k == rise_after) #(PERIOD * 0.3 - 1) cmp = 1'b1;
-      end
-    end
-    mode = SPEC_MODE;
-    report(name);
+    run_vector(name, count, 1'b0, fraction, NEVER);
   endtask
 
   // cmp high at the last settle sample ends the run before the count
@@ -450,6 +353,9 @@ module cal_engine_tb;
     return 128'({dut.state, dut.fault, dut.settle_count, dut.count, dut.step, dut.divisor, dut.remainder,
                  dut.quotient, dut.code_value, dut.cmp_sync, code, done, err, cal_en, int_rst});
   endfunction
+
+  int gated_edges = 0;
+  always @(posedge dut.clk_gated) gated_edges++;
 
   // Once done, cmp toggles every cycle for GATED_CYCLES, which would move cmp_sync on a running clock. The gated
   // clock must stay low and no register may move, and a reset must then start a new calibration at next_count.
@@ -534,7 +440,7 @@ module cal_engine_tb;
   function automatic int real_code(input int count);
     real units;
     int rounded;
-    units = C_MID1_16 / 16.0 * KNOM_16 / (16.0 * count - N0_16);
+    units = C_MID_16 / 16.0 * KNOM_16 / (16.0 * count - N0_16);
     rounded = $rtoi(units + 0.5);
     return rounded < 36 ? 0 : rounded > 67 ? 31 : rounded - 36;
   endfunction
@@ -628,19 +534,6 @@ module cal_engine_tb;
                  COUNT_NOMINAL);
     run_reset_in("reset in HOLD after a timeout", HOLD, "HOLD", NO_TRIP, 1'b0, SETTLE_CYCLES + TIMEOUT + 6,
                  COUNT_NOMINAL);
-
-    // a mode change in every state, then the new mode's code with no new count
-    run_mode_in("mode 3 in SETTLE", SETTLE, "SETTLE", 5, 2'd3, COUNT_NOMINAL);
-    run_mode_in("mode 0 in COUNT", COUNT, "COUNT", SETTLE_CYCLES + 40, 2'd0, COUNT_NOMINAL);
-    run_mode_in("mode 2 in CHECK", CHECK, "CHECK", SETTLE_CYCLES + COUNT_FAST, 2'd2, COUNT_FAST);
-    run_mode_in("mode 3 in DIVIDE", DIVIDE, "DIVIDE", SETTLE_CYCLES + COUNT_SLOW + 5, 2'd3, COUNT_SLOW);
-    run_mode_in("mode 0 in ROUND", ROUND, "ROUND", SETTLE_CYCLES + COUNT_NOMINAL + 1 + DIVIDE_CYCLES, 2'd0,
-                COUNT_NOMINAL);
-    run_mode_in("mode 2 in LATCH", LATCH, "LATCH", SETTLE_CYCLES + COUNT_NOMINAL + 2 + DIVIDE_CYCLES, 2'd2,
-                COUNT_NOMINAL);
-    run_mode_in("mode 3 in HOLD", HOLD, "HOLD", SETTLE_CYCLES + COUNT_NOMINAL + 3 + DIVIDE_CYCLES + 5, 2'd3,
-                COUNT_NOMINAL);
-    run_mode_in("mode 0 in HOLD after a window fault", HOLD, "HOLD", SETTLE_CYCLES + N_LO + 4, 2'd0, N_LO - 1);
 
     // clock held after done, then a new calibration
     run_gated("gate after a calibration", COUNT_NOMINAL, COUNT_FAST);

@@ -12,14 +12,13 @@ SOURCES = ["rtl/cal_pkg.sv", "rtl/cal_engine.sv", "tb/cal_engine_tb.sv"]
 
 
 def read_rows(path):
-    """{count: ((code in modes 0 to 3), err)}, None for the timeout."""
     rows = {}
     for line in path.read_text().splitlines():
         fields = line.split()
         if fields[0] == "trip":
-            rows[int(fields[1])] = (tuple(int(field) for field in fields[2:6]), int(fields[6]))
+            rows[int(fields[1])] = (int(fields[2]), int(fields[3]))
         elif fields[0] == "timeout":
-            rows[None] = (tuple(int(field) for field in fields[1:5]), int(fields[5]))
+            rows[None] = (int(fields[1]), int(fields[2]))
     return rows
 
 
@@ -42,22 +41,21 @@ def run_bench(image, *plusargs):
     return subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True, timeout=600)
 
 
-# worked from the formulas at N0_16 41, KNOM_16 1978, C_MID_16 809, 798, 773 and 828: q = (3200 K + d) // 2d with
-# d = 16 N - N0, units = (2 C q + 25600) // 51200, code = units - 36 clamped to 0..31
-@pytest.mark.parametrize("count, codes", [(125, (15, 14, 13, 16)), (155, (5, 4, 3, 6)), (100, (28, 27, 25, 30)),
-                                          (64, (31, 31, 31, 31)), (250, (0, 0, 0, 0))])
-def test_vectors_at_hand_worked_counts(vector_file, count, codes):
-    assert read_rows(vector_file)[count] == (codes, 0)
+# worked by hand at N0_16 41, KNOM_16 1978, C_MID_16 798: q = (3200 K + d) // 2d with d = 16 N - N0,
+# units = (2 C q + 25600) // 51200, code = units - 36 clamped to 0..31
+@pytest.mark.parametrize("count, code", [(125, 14), (155, 4), (100, 27), (64, 31), (250, 0)])
+def test_vectors_at_hand_worked_counts(vector_file, count, code):
+    assert read_rows(vector_file)[count] == (code, 0)
 
 
 @pytest.mark.parametrize("count", [1, 63, 251, 255, None])
 def test_vectors_keep_reset_code_on_errors(vector_file, count):
-    assert read_rows(vector_file)[count] == ((16, 16, 16, 16), 1)
+    assert read_rows(vector_file)[count] == (16, 1)
 
 
 def test_vectors_cover_every_count(vector_file):
     assert sorted(read_rows(vector_file), key=lambda count: -1 if count is None else count) == [None] + list(range(1, 256))
-    assert "engine 41 1978 809 798 773 828 64 250 255" in vector_file.read_text().splitlines()
+    assert "engine 41 1978 798 64 250 255" in vector_file.read_text().splitlines()
 
 
 def test_vectors_refuse_an_unreadable_package():
@@ -86,23 +84,18 @@ def test_engine_bench_passes(bench_image, vector_file):
 
 def spoil(path, how):
     lines = path.read_text().splitlines()
-    row = next(index for index, line in enumerate(lines) if line.startswith("trip 125 "))
-    fields = lines[row].split()
     if how == "short":
         lines = lines[:100]
     elif how == "garbled":
-        lines[row] = " ".join(fields[:3] + ["l" + fields[3]] + fields[4:])
+        lines = [line.replace(" 14 0", " l4 0") if line.startswith("trip 125 ") else line for line in lines]
     elif how == "wrong code":
-        lines[row] = " ".join(fields[:3] + [str(int(fields[3]) + 1)] + fields[4:])
-    elif how == "wrong mode 3 code":
-        lines[row] = " ".join(fields[:5] + [str(int(fields[5]) + 1)] + fields[6:])
+        lines = [line.replace(" 14 0", " 15 0") if line.startswith("trip 125 ") else line for line in lines]
     elif how == "stale":
         lines = [line.replace("engine 41 ", "engine 40 ") for line in lines]
     return "\n".join(lines) + "\n"
 
 
-@pytest.mark.parametrize("how", ["missing", "no plusarg", "short", "garbled", "wrong code", "wrong mode 3 code",
-                                 "stale"])
+@pytest.mark.parametrize("how", ["missing", "no plusarg", "short", "garbled", "wrong code", "stale"])
 def test_bad_vectors_fail_the_bench(bench_image, vector_file, tmp_path, how):
     path = tmp_path / "engine_vectors.txt"
     if how != "missing":
@@ -134,7 +127,6 @@ GATE_CASES = ["gate after a calibration", "gate after a window fault", "gate aft
     ("gate_closes_before_latch.patch", GATE_CASES),
     ("err_without_reset_value.patch", ["reset test"]),
     ("window_high_end_rejected.patch", ["window high end"]),
-    ("mode_change_ignored_after_done.patch", ["count 125 (code 14)", "mode 3 in HOLD"]),
 ])
 def test_engine_faults_fail_the_bench(vector_file, tmp_path, patch, cases):
     done = run_bench(patched_image(tmp_path, patch), f"+vectors={vector_file}")

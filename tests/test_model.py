@@ -285,16 +285,15 @@ def test_calibration_follows_the_rc():
 
 # engine
 
-PLAN = dict(n0_16=40, knom_16=1960, c_mid_16=(821, 821, 821, 821), n_lo=63, n_hi=250)
+PLAN = dict(n0_16=40, knom_16=1960, c_mid_16=821, n_lo=63, n_hi=250)
 
 
 def test_engine_defaults_follow_the_package():
     text = (ROOT / "rtl/cal_pkg.sv").read_text()
     constants = {name: int(value) for name, value in re.findall(r"localparam int (\w+) = (\d+);", text)}
     engine = model.Engine()
-    assert (engine.n0_16, engine.knom_16, engine.n_lo, engine.n_hi) == (
-        constants["N0_16"], constants["KNOM_16"], constants["N_LO"], constants["N_HI"])
-    assert engine.c_mid_16 == tuple(constants[f"C_MID{mode}_16"] for mode in range(model.MODES))
+    assert (engine.n0_16, engine.knom_16, engine.c_mid_16, engine.n_lo, engine.n_hi) == (
+        constants["N0_16"], constants["KNOM_16"], constants["C_MID_16"], constants["N_LO"], constants["N_HI"])
 
 
 def test_engine_nominal_count_gives_no_error():
@@ -312,19 +311,6 @@ def test_engine_codes_at_the_plan_constants(count, code):
 @pytest.mark.parametrize("count", [None, 1, 62, 251, 255])
 def test_engine_errors_keep_reset_code(count):
     assert model.Engine(**PLAN).result(count) == (model.RESET_CODE, True)
-
-
-# one count in every mode: units = (2 C_MID q + 25600) // 51200 with q = 1616 at N = 125
-@pytest.mark.parametrize("mode, code", [(0, 15), (1, 14), (2, 13), (3, 16)])
-def test_engine_code_per_mode(mode, code):
-    assert model.Engine().result(125, mode) == (code, False)
-
-
-@pytest.mark.parametrize("arguments", [dict(c_mid_16=(798, 798, 798)), dict(mode=4)])
-def test_engine_refuses_a_missing_mode(arguments):
-    mode = arguments.pop("mode", 1)
-    with pytest.raises(ValueError):
-        model.Engine(**arguments).result(125, mode)
 
 
 def test_engine_follows_a_slow_replica():

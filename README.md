@@ -40,7 +40,7 @@ CI's `signoff run` unless the source says otherwise.
 | Phase margin, differential and common mode, worst op-amp in place | 55 and 45 deg | 69.8, 60.1 deg | 75.8, 60.2 deg | 59.4, 56.4 deg | stb bench, CI |
 | Output noise, 1 kHz to 1 MHz, worst of codes 0, 16, 31 | 200 uVrms | 98.9 uVrms | 89.0 uVrms | 104.8 uVrms | noise bench, CI |
 | THD, 0.8 Vpp differential, 100 kHz | -55 dBc | -117.2 dBc | -116.6 dBc | -117.2 dBc | thd bench, CI |
-| Power after calibration: analog + engine | 4.5 mW (analog) | 2.86 + 0.039 = 2.90 mW | | | cal bench (CI) and flow bench (flow run of the mode engine) |
+| Power after calibration: analog + engine | 4.5 mW (analog) | 2.86 + 0.030 = 2.89 mW | | | cal bench and flow bench, CI |
 | Model corner against transistor AC, worst of 32 codes | 2 % | 0.34 % | 0.20 % | 0.52 % | model bench, CI |
 | Share of 1,000 model draws within ±4 % after calibration | | 100 % | 100 % | 100 % | `make yield`, model on the extracted op-amp and array |
 

@@ -44,7 +44,6 @@ ibias ──► bias mirrors ──► op-amps 1, 2, 3
 | ibias | analog | input | 10 uA into the bias diode |
 | clk | digital | input | 32 MHz, 31.25 ns period |
 | rst_n | digital | input | active low, asynchronous; calibration starts when it is released |
-| mode[1:0] | digital | input | static, engine only: selects the C_MID that forms the code from the kept quotient (1 for the 1.00 MHz filter) |
 | inp, inn | analog | input | differential input, common mode 0.8 V, 40 kOhm to each summing node |
 | outp, outn | analog | output | common mode at vcm, 0.8 Vpp differential full scale, characterised with 1 pF to vss on each side and 100 kOhm across |
 | vcm | analog | output | 0.8 V from the drive ladder, about 25 kOhm source, for gates only |
@@ -82,16 +81,13 @@ latches code 14 at -0.16 %, so the constants were kept.
 |---|---|---|
 | N0_16 | 41 | N0 in 1/16 cycle: two edges of synchroniser and count, 0.08 cycle to the reset's opening, half a cycle of mean wait |
 | KNOM_16 | 1978 | N_nom - N0 in 1/16 cycle |
-| C_MID0_16 to C_MID3_16 | 809, 798, 773, 828 | capacitor units at the nominal count in modes 0 to 3, in 1/16 unit; mode 1 (1.00 MHz) from the tt run, modes 0, 2 and 3 estimates until the array has its octave segments |
+| C_MID_16 | 798 | capacitor units for 1.00 MHz at tt, in 1/16 unit |
 | N_LO, N_HI | 64, 250 | count window |
 | SETTLE_CYCLES | 16 | cycles from reset release to the start of the count |
 
 The engine's flops run on a gated clock. A latch passes !done while clk is low, and an AND with clk gates the
-flops, so once done is high only the latch, the clock root and the two mode_sync flops toggle. The reset that
-clears done opens the gate again before the next rising edge. A change of mode[1:0] after calibration reaches
-mode_sync on the next edge, opens the gate in the following low phase, and the code takes the new mode's value from
-the kept quotient on the second edge, without a new count. The array has no octave segments yet, so every bench
-holds mode at 1.
+flops, so once done is high only the latch and the clock root toggle. The reset that clears done opens the gate
+again before the next rising edge.
 
 ## Electrical characteristics
 
@@ -110,7 +106,7 @@ there). CI runs the mismatch samples at tt only. The samples at ss_cold and ff_h
 | Corner error after calibration, 10 fixed-seed mismatch samples | within ±4 % | -0.43 to +0.30 % | -2.04 to +0.91 % | +0.63 to +1.36 % | +1.23 to +2.08 % | -0.25 to +0.60 % | +2.03 to +4.49 % | cal |
 | Corner error before trim (code 16) | reported | -4.06 % | -24.36 % | +25.88 % | -4.21 % | -24.45 % | +25.55 % | cal |
 | Code latched after reset release | 10 us | 4.89 us | 5.92 us | 3.99 us | 4.96 us | 5.99 us | 4.05 us | cal |
-| Power after calibration | 4.5 mW at tt | 2.86 mW analog, 0.039 mW engine, 2.90 mW in all |  |  | 3.01 mW | 2.97 mW | 3.07 mW | cal |
+| Power after calibration | 4.5 mW at tt | 2.86 mW analog, 0.030 mW engine, 2.89 mW in all |  |  | 3.01 mW | 2.97 mW | 3.07 mW | cal |
 | THD, 0.8 Vpp differential, 100 kHz, worst of codes 0, 16, 31 | -55 dBc | -117.2 dBc | -116.6 dBc | -117.2 dBc | -117.7 dBc | -116.8 dBc | -117.7 dBc | thd |
 | Output noise, 1 kHz to 1 MHz, worst of codes 0, 16, 31 | 200 uVrms | 98.9 uVrms | 89.0 uVrms | 104.8 uVrms | 98.2 uVrms | 88.2 uVrms | 104.1 uVrms | noise |
 | Phase margin, differential, worst op-amp at codes 0 and 31 | 55 deg | 69.8 deg | 75.8 deg | 59.4 deg | 80.3 deg | 90.0 deg | 72.5 deg | stb |
@@ -128,7 +124,7 @@ there). CI runs the mismatch samples at tt only. The samples at ss_cold and ff_h
 | Engine setup slack, slow corner, 5 % derate | 0 ns | 4.28 ns |  |  | flow |
 | Engine hold slack, fast corner, 5 % derate | 0 ns | 0.20 ns |  |  | flow |
 | Engine routing and DRC violations | 0 | 0 | | | flow |
-| Engine power after calibration, clock gated, typical library (project's own row) | 0.1 mW | 0.039 mW (flow run of the mode engine) |  |  | flow |
+| Engine power after calibration, clock gated, typical library (project's own row) | 0.1 mW | 0.030 mW |  |  | flow |
 
 The power row is judged at tt only. The typical corner is the calibration point, and its error there is the code
 step's rounding. The kit's poly resistor model has its voltage coefficient commented out, so the THD figures contain
@@ -308,13 +304,11 @@ common-centroid array inside a ring of dummies, and every capacitor and bank bit
 array centre. Every port is labelled on its rail. The array passes KLayout and Magic DRC and netgen LVS in sign-off.
 
 The calibration engine goes through the kit's stock OpenROAD flow on sky130hd (`make flow`), timed with OpenSTA at
-the ss, -40 C, 1.60 V and ff, -40 C, 1.95 V cell libraries with a 5 % derate. With the mode input and its four
-threshold sets the engine synthesises to 867 cells (6,975 um2), its clock gate (a latch and an AND) included, and
-OpenSTA checks the gate as a clock-gating check. In the flow run of the mode engine (`python3 flow/run.py
-build/flow_mode`) the setup figure is 4.29 ns, set by the 5 ns bound on the comparator's input, which the engine
-samples only through its synchroniser, and the hold figure is 0.20 ns. With the state held after calibration the
-routed engine draws 0.039 mW at the typical library and 32 MHz (0.030 mW before the mode input), against 0.213 mW
-with the gate forced open. The detailed router of that run took 1,337 s to clear its last 7 violations. The flow's own DRC and antenna checks and KLayout's DRC of its GDS find no violation.
+the ss, -40 C, 1.60 V and ff, -40 C, 1.95 V cell libraries with a 5 % derate. The routed engine holds 505 cells on a 6,612 um2 die, its clock gate (a
+latch and an AND) included, and OpenSTA checks the gate as a clock-gating check. The setup figure of
+4.28 ns is set by the 5 ns bound on the comparator's input, which the engine samples only through its synchroniser.
+The hold figure of 0.20 ns is the path from done to the gate's latch. With the state held after calibration the
+routed engine draws 0.030 mW at the typical library and 32 MHz, against 0.205 mW with the gate forced open. The flow's own DRC and antenna checks and KLayout's DRC of its GDS find no violation.
 
 ## Open items
 
