@@ -2,6 +2,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := rc_array opamp
 CROSSINGS := ss_cold_rc_typical,ff_hot_1v7,ss_hot_rc_low,ff_cold_rc_high,tt_cold_rc_low,tt_hot_rc_high
 MISMATCH_RUN := signoff sim signoff/biquad.toml cal --corner tt,ss_cold,ff_hot --samples 10 -j 8 --out build/mismatch
 CROSSING_RUN := signoff sim benches/crossings.toml opamp comparator bias cal --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings
@@ -20,10 +21,16 @@ all: build
 
 build: build/cal_engine.vvp layout
 
-layout: build/gds/rc_array.gds build/gds/opamp.gds
+layout: $(DRAWN:%=build/merged/%.spice)
 
-build/gds/%.gds: layout/%.py layout/primitives.py | deps
-	$(PYTHON) layout/$*.py $@
+# Magic's netlist is taken from signoff's pex check, because signoff extract writes none for a layout that fails
+# LVS, and a planted layout fault must still be simulated. -D extracted= keeps the merged netlist out of it.
+build/gds/%.gds build/fingers/%.spice build/merged/%.spice: layout/%.py layout/primitives.py layout/merge.py signoff/%.toml | deps
+	$(PYTHON) layout/$*.py build/gds/$*.gds
+	signoff run signoff/$*.toml --only pex -D extracted= --out build/extract/$*
+	mkdir -p build/fingers build/merged
+	cp build/extract/$*/netlists/$*.spice build/fingers/$*.spice
+	$(PYTHON) layout/merge.py build/fingers/$*.spice build/merged/$*.spice
 
 # the committed pictures, remade from the scripts
 layout-png: build/gds/rc_array.gds build/gds/opamp.gds
