@@ -3,6 +3,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := rc_array opamp
+MERGE_CHECK := signoff sim signoff/opamp.toml opamp --corner ss_cold --samples 0
 CROSSINGS := ss_cold_rc_typical,ff_hot_1v7,ss_hot_rc_low,ff_cold_rc_high,tt_cold_rc_low,tt_hot_rc_high
 MISMATCH_RUN := signoff sim signoff/biquad.toml cal --corner tt,ss_cold,ff_hot --samples 10 -j 8 --out build/mismatch
 CROSSING_RUN := signoff sim benches/crossings.toml opamp comparator bias cal --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings
@@ -15,7 +16,7 @@ SCHEMATIC_RUN := signoff sim signoff/biquad.toml cal thd q noise stb --corner tt
 RESPONSE_RUN := signoff sim signoff/biquad.toml model --corner tt --samples 0 --out build/response
 SPECTRA_RUN := signoff sim signoff/biquad.toml thd noise --corner tt --samples 0 -j 2 --out build/spectra
 
-.PHONY: all build deps layout layout-png cal logic flow test pytest signoff pending mismatch crossings schematic spectra response datasheet yield clean
+.PHONY: all build deps layout layout-png cal logic flow test pytest merge-check signoff pending mismatch crossings schematic spectra response datasheet yield clean
 
 all: build
 
@@ -73,7 +74,15 @@ signoff: build deps
 pending:
 	@echo "open items (signoff/pending):"; cat signoff/pending
 
-test: pytest signoff pending
+# the op-amp bench on the merged netlist against the finger-by-finger one; logs sit beside the run folders,
+# which signoff empties first
+merge-check: build deps
+	mkdir -p build/merge_check
+	$(MERGE_CHECK) --out build/merge_check/merged | tee build/merge_check/merged.log
+	$(MERGE_CHECK) -D extracted=build/fingers/{cell}.spice --out build/merge_check/fingers | tee build/merge_check/fingers.log
+	$(PYTHON) -m biquad.mergecheck opamp build/merge_check/merged.log build/merge_check/fingers.log
+
+test: pytest merge-check signoff pending
 
 # records outside CI, failures included
 mismatch: build deps
