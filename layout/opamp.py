@@ -37,10 +37,11 @@ def row(ly, name, kind, islands, well=False):
     drops, x, tallest = [], 1.2, 0.0
     for island in islands:
         if island[0] == "mos":
-            _, w, l, drain, gate, source = island
-            width, pins = mos(cell, kind, x, 0.0, w, l)
+            _, w, l, drain, gate, source, *finger = island
+            finger = finger[0] if finger else w / math.ceil(w / FINGER_MAX - 1e-9)
+            width, pins = mos(cell, kind, x, 0.0, w, l, finger)
             drops += [(gate, *pins["gate"]), (source, *pins["source"]), (drain, *pins["drain"])]
-            tallest = max(tallest, w / math.ceil(w / FINGER_MAX - 1e-9))
+            tallest = max(tallest, finger)
             x += width + 1.7
         else:
             _, wf, l, gates, nets = island
@@ -173,25 +174,51 @@ def tails(ly, avoid=()):
     return block(ly, "tails", row(ly, "tail_row", "n", upper), row(ly, "cmfb_pair_row", "n", lower), avoid=avoid)
 
 
-def load_rows():
-    """PMOS loads, cmfb diodes and bias copies, each pair across both rows."""
-    a3p, a3n = ("pb", "o1p"), ("pb", "o1n")
+# one finger for both pmos mirror families, so that every ratio is a finger count
+LOAD_FINGER = 2.0
+
+
+def symmetric(middle, pairs):
+    """A unit sequence symmetric about its centre: middle (None or one unit), then each pair of units outwards."""
+    left, right = [], []
+    for first, second in pairs:
+        left.insert(0, first)
+        right.append(second)
+    return left + ([middle] if middle else []) + right
+
+
+def cmfb_load_rows():
+    """The cmfb shares xm3bp, xm3bn (9 units each) around their diodes xmc3, xmc4 (8 units each), every device
+    centred in its row. The shares split 5 and 4 over the rows, the odd unit in the centre."""
     b3p, b3n = ("cmp", "o1p"), ("cmp", "o1n")
     c3, c4 = ("cmp", "cmp"), ("cmr", "cmr")
-    b0, b1, b2 = ("pb", "pb"), ("pb", "nb"), ("pb", "ns")
     rows = []
-    for swap in (False, True):
-        def pair(p, n):
-            return [n, p] if swap else [p, n]
-        rows.append([units("vdd", pair(b3p, b3n), 9.0, 2.0, left="vdd"), units("vdd", pair(a3p, a3n), 2.0, 2.0),
-                     units("vdd", pair(c3, c4), 8.0, 2.0),
-                     units("vdd", pair(b1, b2)[:1] + [b0] + pair(b1, b2)[1:], 4.0, 2.0, right="vdd")])
+    for p, n, c, d in ((b3p, b3n, c3, c4), (b3n, b3p, c4, c3)):
+        sequence = symmetric(p, [(n, n), (c, c), (p, p), (d, d), (n, n), (c, c), (p, p), (d, d)])
+        rows.append([units("vdd", sequence, LOAD_FINGER, 2.0, "vdd", "vdd")])
     return rows
 
 
-def loads(ly, avoid=()):
-    rows = [row(ly, f"load_row{k}", "p", islands) for k, islands in enumerate(load_rows())]
-    return block(ly, "loads", *rows, well=True, avoid=avoid)
+def bias_load_rows():
+    """The bias diode xmb0 in the middle of its copies xmb1, xmb2 (4 units each), and the fixed loads xm3ap,
+    xm3an (2 units each) crosswise over the two rows."""
+    b0, b1, b2 = ("pb", "pb"), ("pb", "nb"), ("pb", "ns")
+    a3p, a3n = ("pb", "o1p"), ("pb", "o1n")
+    rows = []
+    for a, b in ((a3p, a3n), (a3n, a3p)):
+        sequence = symmetric(None, [(b0, b0), (b1, b1), (a, b), (b2, b2)])
+        rows.append([units("vdd", sequence, LOAD_FINGER, 2.0, "vdd", "vdd")])
+    return rows
+
+
+def cmfb_loads(ly, avoid=()):
+    rows = [row(ly, f"cmfb_load_row{k}", "p", islands) for k, islands in enumerate(cmfb_load_rows())]
+    return block(ly, "cmfb_loads", *rows, well=True, avoid=avoid)
+
+
+def bias_loads(ly, avoid=()):
+    rows = [row(ly, f"bias_load_row{k}", "p", islands) for k, islands in enumerate(bias_load_rows())]
+    return block(ly, "bias_loads", *rows, well=True, avoid=avoid)
 
 
 def output_stage(ly, avoid=()):
@@ -199,7 +226,7 @@ def output_stage(ly, avoid=()):
     swap = {"outp": "outn", "o1p": "o1n"}
     pmos = row(ly, "out_pmos", "p", [("mos", 123, 0.35, "outp", "o1p", "vdd"), ("mos", 1, 0.15, "o1p", "pdb", "vdd")],
                well=True)
-    nmos = row(ly, "out_nmos", "n", [("mos", 110, 0.5, "outp", "ns", "vss"), ("mos", 1, 0.15, "outp", "pd", "vss")])
+    nmos = row(ly, "out_nmos", "n", [("mos", 112, 0.5, "outp", "ns", "vss", 4.0), ("mos", 1, 0.15, "outp", "pd", "vss")])
     upper = halves(ly, "out_pmos_pair", pmos, swap)
     lower = halves(ly, "out_nmos_pair", nmos, swap)
     return block(ly, "output", upper, lower, avoid=avoid)
@@ -211,7 +238,7 @@ def switches(ly, avoid=()):
                 well=True)
     lower = row(ly, "switch_nmos", "n", [("mos", 0.5, 0.15, "pdb", "pd", "vss"), ("mos", 2, 0.15, "ib", "pdb", "pb"),
                                          ("mos", 0.5, 0.15, "nb", "pd", "vss"), ("mos", 0.5, 0.15, "ns", "pd", "vss"),
-                                         ("mos", 4, 0.5, "ns", "ns", "vss")])
+                                         ("mos", 4, 0.5, "ns", "ns", "vss", 4.0)])
     return block(ly, "switches", upper, lower, avoid=avoid)
 
 
@@ -362,7 +389,7 @@ def stack(ly, column):
 
 
 UPPER = ["capacitors", "resistors"]
-LOWER = [["tails"], ["loads", "output_stage"], ["input_pair", "switches"]]
+LOWER = [["cmfb_loads", "output_stage"], ["tails", "bias_loads"], ["input_pair", "switches"]]
 
 
 def draw(ly):

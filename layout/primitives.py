@@ -199,11 +199,13 @@ def pitch(l):
     return snap(l + 0.28)
 
 
-def mos(cell, kind, x0, yd, w, l=0.15):
+def mos(cell, kind, x0, yd, w, l=0.15, finger=None):
     """One transistor with its fingers upright and its gates strapped below, diffusion from (x0, yd); returns its
-    width and the x of its gate, source and drain drops with the y where each starts."""
+    width and the x of its gate, source and drain drops with the y where each starts. Without a finger width, w is
+    split into the fewest equal fingers of at most FINGER_MAX."""
     step = pitch(l)
-    nf = math.ceil(w / FINGER_MAX - 1e-9)
+    nf = round(w / finger) if finger else math.ceil(w / FINGER_MAX - 1e-9)
+    assert not finger or abs(nf * finger - w) < 1e-6, (w, finger)
     wf = w / nf
     width = nf * step + 0.29
     top = yd + wf

@@ -42,12 +42,12 @@ xc2n y2n v2p vss g4 g3 g2 g1 g0 gb4 gb3 gb2 gb1 gb0 cbank
 * no head start from its on-resistance. The drive gates sit at the virtual-ground end, where only the nmos conducts.
 xrrp vtp v3pr vss r204     $ 480 kohm from each tap draws 0.6 ua and sets the ramp with c_rep
 xrrn vtn v3nr vss r204
-xsdp v3pr v3p en3 vss nswitch w=40     $ 0.4 kohm at ss_cold, below 0.1 % of r_rep
-xsdn v3nr v3n en3 vss nswitch w=40
+xsdp v3pr v3p en3 vss nswitch w=5 fingers=8     $ 0.4 kohm at ss_cold, below 0.1 % of r_rep
+xsdn v3nr v3n en3 vss nswitch w=5 fingers=8
 xcrp v3p y3n c112          $ 8.7 pf per side puts the trip near 130 clock cycles at tt
 xcrn v3n y3p c112
-xswp v3p y3n rst vss nswitch w=4       $ 4 kohm at ss_cold empties c_rep well within the settle time
-xswn v3n y3p rst vss nswitch w=4
+xswp v3p y3n rst vss nswitch w=4 fingers=1       $ 4 kohm at ss_cold empties c_rep well within the settle time
+xswn v3n y3p rst vss nswitch w=4 fingers=1
 
 * summing strings
 xsap y3p cmpa vss r34      $ 80 kohm halves, so the ladder taps move little
@@ -192,11 +192,11 @@ xb3 s3 out c8
 xb2 s2 out c4
 xb1 s1 out c2
 xb0 s0 out cunit
-xt4 s4 vg g4 vss nswitch w=36      $ 0.44 kohm at ss_cold for 1.24 pf
-xt3 s3 vg g3 vss nswitch w=18
-xt2 s2 vg g2 vss nswitch w=9
-xt1 s1 vg g1 vss nswitch w=4.5
-xt0 s0 vg g0 vss nswitch w=2.25
+xt4 s4 vg g4 vss nswitch w=4.5 fingers=8      $ 0.44 kohm at ss_cold for 1.24 pf
+xt3 s3 vg g3 vss nswitch w=4.5 fingers=4
+xt2 s2 vg g2 vss nswitch w=4.5 fingers=2
+xt1 s1 vg g1 vss nswitch w=4.5 fingers=1
+xt0 s0 vg g0 vss nswitch w=2.25 fingers=1
 * off plates go to vss, never to vcm, to keep vcm free of bank capacitance
 xp4 s4 gb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ only holds an idle plate
 xp3 s3 gb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -205,8 +205,9 @@ xp1 s1 gb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 xp0 s0 gb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends cbank
 
-.subckt nswitch a b en vss w=0.42
-xn a en b vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+* w is one finger's width, as drawn
+.subckt nswitch a b en vss w=0.42 fingers=1
+xn a en b vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 m={fingers} mult={fingers} ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
 .ends nswitch
 
 .subckt inv a y vdd vss
