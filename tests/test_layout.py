@@ -114,16 +114,29 @@ def test_tail_row_has_the_diode_in_the_middle(primitives, opamp):
 
 
 def test_loads_are_common_centroid_per_pair(primitives, opamp):
-    sites, _ = finger_sites(primitives, opamp, opamp.load_rows())
+    sites = {}
+    for rows in (opamp.cmfb_load_rows(), opamp.bias_load_rows()):
+        sites.update(finger_sites(primitives, opamp, rows)[0])
     widths = {key: sum(wf for _, _, wf in value) for key, value in sites.items()}
     assert widths[("pb", "o1p")] == widths[("pb", "o1n")] == 8
     assert widths[("cmp", "o1p")] == widths[("cmp", "o1n")] == 36
     assert widths[("cmp", "cmp")] == widths[("cmr", "cmr")] == 32
     assert widths[("pb", "pb")] == widths[("pb", "nb")] == widths[("pb", "ns")] == 16
-    for group in ([("pb", "o1p"), ("pb", "o1n")], [("cmp", "o1p"), ("cmp", "o1n")], [("cmp", "cmp"), ("cmr", "cmr")],
+    for family in ([("cmp", "o1p"), ("cmp", "o1n"), ("cmp", "cmp"), ("cmr", "cmr")],
+                   [("pb", "pb"), ("pb", "nb"), ("pb", "ns"), ("pb", "o1p"), ("pb", "o1n")]):
+        assert len({wf for device in family for _, _, wf in sites[device]}) == 1, family
+    for group in ([("pb", "o1p"), ("pb", "o1n")], [("cmp", "cmp"), ("cmr", "cmr")],
                   [("pb", "pb"), ("pb", "nb"), ("pb", "ns")]):
         centres = [np.mean([(x, r) for x, r, _ in sites[device]], axis=0) for device in group]
         assert np.allclose(centres, centres[0]), group
+
+    # nine units a side cannot split evenly over two rows, so the shares are centred in x and cross over in y
+    shares = [sites[device] for device in (("cmp", "o1p"), ("cmp", "o1n"))]
+    diode = np.mean([x for x, _, _ in sites["cmp", "cmp"]])
+    for fingers in shares:
+        assert abs(np.mean([x for x, _, _ in fingers]) - diode) < 1e-6
+    split = [[sum(r == row for _, r, _ in fingers) for row in (0, 1)] for fingers in shares]
+    assert split[0] == split[1][::-1] and abs(split[0][0] - split[0][1]) == 2
 
 
 def test_capacitor_sides_and_centroids(opamp):
