@@ -101,7 +101,9 @@ def block(ly, name, upper, lower, order=None, well=False, avoid=()):
         buses, last = {}, -1.0
         for net in sorted(xs, key=lambda n: sum(xs[n]) / len(xs[n])):
             x = round(max(sum(xs[net]) / len(xs[net]), last + BUS_PITCH) / 0.005) * 0.005
-            while any(abs(x - other) < 0.8 for other in avoid):
+            # a bus via just clear of a drop via of its own net leaves a met2 notch under 0.14 um between them
+            while (any(abs(x - other) < 0.8 for other in avoid)
+                   or any(0.3 < abs(x - drop) < 0.5 for drop in xs[net])):
                 x += 0.05
             buses[net] = last = x
 
