@@ -42,7 +42,7 @@ xmsun o1n vcm tail vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 m=4 mult=4 ad=1.015 as=
 * second stage
 xm6p outp o1p vdd vdd sky130_fd_pr__pfet_01v8 w=4.92 l=0.35 m=25 mult=25 ad=1.4268 as=1.4268 pd=10.42 ps=10.42 $ short for 0.23 pf of gate, gm near 3.4 ma/v
 xm6n outn o1n vdd vdd sky130_fd_pr__pfet_01v8 w=4.92 l=0.35 m=25 mult=25 ad=1.4268 as=1.4268 pd=10.42 ps=10.42
-xm7p outp ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=28 mult=28 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 310 ua per side drives the in-place load
+xm7p outp ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=28 mult=28 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 283 ua per side at tt drives the in-place load
 xm7n outn ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=28 mult=28 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmop outp pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ outputs to vss in power-down
 xmon outn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
