@@ -1,15 +1,14 @@
 """Whole-circuit calibration bench: a transient with the engine in the loop, then AC at the latched code."""
 
 import argparse
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import raw
+from .bench import BenchError, differential_response, minus_3db_hz, run, signoff_environment
 
 CLOCK_HZ = 32e6
 RAMP_S = 1e-6
@@ -26,10 +25,6 @@ RESET_CODE = 16
 OUTPUTS = ("outp", "outn", "xdut.y1p", "xdut.y1n")
 REPLICA = ("xdut.y3p", "xdut.y3n")
 BITS = ("code4", "code3", "code2", "code1", "code0")
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def cells(root, header, netlist):
@@ -137,31 +132,6 @@ def pass_two(vdd, code):
     ])
 
 
-def signoff_environment(numbers):
-    """The run's header, netlist and folder, then the named corner figures, as signoff sets them."""
-    try:
-        paths = [os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR")]
-        values = [float(os.environ[f"SIGNOFF_{name}"]) for name in numbers]
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set; run the bench through signoff") from None
-    return (*paths, *values)
-
-
-def run(folder, name, text, title="cal", klu=True):
-    deck = Path(folder) / f"{name}.sp"
-    # KLU solves the extracted array's matrix about twice as fast as the default solver, with the same figures, but
-    # it breaks .noise
-    solver = ".options klu\n" if klu else ""
-    deck.write_text(f"* {title} {name}\n{text}\n{solver}.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (Path(folder) / f"{name}.log").write_text(log)
-    bad = [line for line in log.split("\n") if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted", line)]
-    if done.returncode or bad:
-        raise BenchError(f"ngspice {name}: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
-    return log
-
-
 def crossing(time, signal, level, rising=True, after=0.0):
     """First time after `after` at which signal crosses level in the given direction, by linear interpolation."""
     above = signal > level
@@ -241,24 +211,6 @@ def read_pass_zero(path):
     return common_mode_error(plot, zip(nodes[::2], nodes[1::2]), stop - 0.2e-6, stop)
 
 
-def differential_response(path):
-    """Frequency and (outp - outn) / (inp - inn) of the last AC plot of a raw file that holds them."""
-    plot = raw.last(path, ["frequency", "v(outp)", "v(outn)", "v(inp)", "v(inn)"])
-    return np.real(plot["frequency"]), (plot["v(outp)"] - plot["v(outn)"]) / (plot["v(inp)"] - plot["v(inn)"])
-
-
-def minus_3db_hz(frequency, response):
-    """-3 dB frequency of a response, against its gain at the lowest frequency."""
-    gain = 20 * np.log10(np.abs(response))
-    level = gain[0] - 10 * np.log10(2)
-    below = np.nonzero(gain < level)[0]
-    if len(below) == 0 or below[0] == 0:
-        raise BenchError("no -3 dB point in the sweep")
-    index = below[0] - 1
-    share = (gain[index] - level) / (gain[index] - gain[index + 1])
-    return float(np.exp(np.log(frequency[index]) + share * np.log(frequency[index + 1] / frequency[index])))
-
-
 def corner_hz(path):
     """-3 dB frequency of the differential response in a raw file."""
     try:
@@ -303,13 +255,13 @@ def main(argv):
 
     base = cells(root, header, netlist)
     print("pass 0: start with every op-amp output at vss", flush=True)
-    run(folder, "pass0", "\n".join([base, surroundings(vdd, vref, ibias, ramp=False), pass_zero(vdd, options.step)]))
+    run(folder, "pass0", "\n".join([base, surroundings(vdd, vref, ibias, ramp=False), pass_zero(vdd, options.step)]), "cal")
     startup = read_pass_zero(Path(folder) / "pass0.raw")
     report(0, {"startup_cm_mv": startup * 1e3})
 
     print(f"pass 1: supply ramp, reset released at {options.release * 1e6:g} us, engine in the loop", flush=True)
     run(folder, "pass1", "\n".join([base, surroundings(vdd, vref, ibias, ramp=True),
-                                    pass_one(root, vdd, options.release, options.step)]))
+                                    pass_one(root, vdd, options.release, options.step)]), "cal")
     first = read_pass_one(Path(folder) / "pass1.raw", vdd, options.release)
     report(1, {name: value for name, value in first.items() if name != "offset_v"})
     for name in ("latch_us", "count", "trip_cycles", "start_cycles", "code", "err", "power_mw"):
@@ -317,7 +269,7 @@ def main(argv):
             print(f"{name} = {first[name]:.6g}")
 
     print(f"pass 2: ac at code {first['code']} and at the reset code", flush=True)
-    log = run(folder, "pass2", "\n".join([base, surroundings(vdd, vref, ibias, ramp=False), pass_two(vdd, first["code"])]))
+    log = run(folder, "pass2", "\n".join([base, surroundings(vdd, vref, ibias, ramp=False), pass_two(vdd, first["code"])]), "cal")
     offset, calibrated, untrimmed = read_pass_two(log, folder, vdd, first["code"])
     report(2, {"offset_uv": offset * 1e6, "corner_hz": calibrated, "untrimmed_hz": untrimmed})
     if abs(offset - first["offset_v"]) > OFFSET_MATCH_V:

@@ -1,7 +1,9 @@
 """Model of the calibrated biquad: the filter's corner at every code, the replica's count, the engine's code and the noise."""
 
 import math
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 from scipy import integrate, optimize
@@ -19,6 +21,12 @@ LEAD_UNITS = 3
 CODES = 32
 RESET_CODE = 16
 SYNC_EDGES = 2
+
+# the model bench measures the array's admittances at 1 MHz, at the bank's end codes
+MEASURE_HZ = 1e6
+EDGE_CODES = (0, CODES - 1)
+# the op-amp bench's in-place gain near the top mode's crossover, by figure prefix
+OPAMP_PHASE_POINTS = ("adm4", "adm10")
 
 # unit values of the plan, for the worked cases
 UNIT_OHMS = 40e3 / 17
@@ -309,3 +317,61 @@ class Part:
 
     def noise_rms(self, code=RESET_CODE):
         return self.network.output_noise_rms(code, self.opamps, self.temperature_k)
+
+
+def network_from(y):
+    """Unit values and the extraction's capacitances from the half circuit's admittances.
+
+    y[s, x, code] is the current into summing node s per volt on the half-circuit node x, the others held.
+    """
+    omega = 2 * math.pi * MEASURE_HZ
+    low, high = EDGE_CODES
+
+    def cap(value):
+        return value.imag / omega
+
+    r_unit = 1 / (R_UNITS * y["y_s1_in_0"].real)
+    c_bank = [[cap(y[f"y_s1_o1_{code}"]) for code in EDGE_CODES], [cap(y[f"y_s2_o2_{code}"]) for code in EDGE_CODES]]
+    c_unit = sum(top - bottom for bottom, top in c_bank) / (2 * (high - low))
+    c_across_input = cap(y["y_s1_in_0"])
+    c_across_r3 = -cap(y["y_s1_o2_0"])
+    c_lead = cap(y["y_s2_o1_0"])
+    # the rest of each summing node's own capacitance is to ground and to the other side
+    c_node1 = -cap(y["y_s1_s1_0"]) - c_bank[0][0] - c_across_input - c_across_r3
+    c_node2 = -cap(y["y_s2_s2_0"]) - c_bank[1][0] - c_lead
+    return Network(
+        r_unit=r_unit, c_unit=c_unit,
+        c_bank_extra=tuple(bank[0] - FIXED_UNITS * c_unit for bank in c_bank),
+        c_lead=c_lead, c_node=(c_node1, c_node2), c_across_input=c_across_input, c_across_r3=c_across_r3)
+
+
+def opamp_from(values):
+    white, corner = OpAmp.noise_terms(values["noise_1k_nv"] * 1e-9, 1e3, values["noise_nv"] * 1e-9, 1e5)
+    frequency = [values[f"{point}_mhz"] * 1e6 for point in OPAMP_PHASE_POINTS]
+    phase = [values[f"{point}_phase_deg"] for point in OPAMP_PHASE_POINTS]
+    return OpAmp.from_bench(values["gain_db"], values["gbw_mhz"] * 1e6, frequency, phase,
+                            input_farads=values["cin_ff"] * 1e-15, input_siemens=values["gin_us"] * 1e-6,
+                            offset_v=values["offset_mv"] * 1e-3, noise_white=white, noise_corner_hz=corner)
+
+
+def launch_cycles(root):
+    """Delay from the clock edge to the reset's opening, from the engine's bridges in the cal bench, in cycles."""
+    text = (Path(root) / "benches/cal_engine_cosim.inc").read_text()
+    delays = [re.search(rf"{name}=(\S+?)n\b", text) for name in ("rise_delay", "t_fall")]
+    if not all(delays):
+        raise ValueError("the engine's bridge delays were not found")
+    return sum(float(delay[1]) for delay in delays) * 1e-9 * CLOCK_HZ
+
+
+def part_from(inputs, launch):
+    """The model of one part from the block benches' figures, as saved in inputs.json."""
+    opamp = opamp_from(inputs["opamp"])
+    array, comparator = inputs["array"], inputs["comparator"]
+    y = {name[:-3]: complex(array[name], array[name[:-3] + "_im"]) for name in array if name.startswith("y_") and name.endswith("_re")}
+    network = network_from(y)
+    replica = Replica(c_rep=array["c_rep_pf"] * 1e-12, drive_a=array["drive_ua"] * 1e-6,
+                      trip_v=array["trip_mv"] * 1e-3, head_start_s=array["head_start_ns"] * 1e-9,
+                      opamp_offset_v=opamp.offset_v, comparator_offset_v=comparator["trip_offset_mv"] * 1e-3,
+                      opamp_gbw_hz=inputs["opamp"]["gbw_mhz"] * 1e6)
+    count = Count(launch, comparator["delay_ns"] * 1e-9)
+    return Part(network, (opamp, opamp), replica, count, inputs["temperature_c"] + 273.15)

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model, raw
-from .cal import BenchError, minus_3db_hz, run, signoff_environment
+from .bench import BenchError, minus_3db_hz, run, signoff_environment
 
 CELLS = ("opamp", "rc_array", "comparator", "bias")
 ARRAY_PORTS = ("vdd 0 vref vcm inp inn v1p v1n y1p y1n v2p v2n y2p y2n v3p v3n y3p y3n cmpa cmpb "
@@ -19,11 +19,7 @@ ARRAY_PORTS = ("vdd 0 vref vcm inp inn v1p v1n y1p y1n v2p v2n y2p y2n v3p v3n y
 HELD = ("inp", "inn", "v1p", "v1n", "y1p", "y1n", "v2p", "v2n", "y2p", "y2n", "v3p", "v3n", "y3p", "y3n")
 # drive pairs of the half circuit: the first node of each is on the side of s1 = v1n
 PAIRS = {"in": ("inp", "inn"), "o1": ("y1p", "y1n"), "o2": ("y2p", "y2n"), "s1": ("v1n", "v1p"), "s2": ("v2n", "v2p")}
-MEASURE_HZ = 1e6
-# the op-amp bench's in-place gain near the top mode's crossover, by figure prefix
-OPAMP_PHASE_POINTS = ("adm4", "adm10")
 TRIP_STEP_V = 0.6
-EDGE_CODES = (0, model.CODES - 1)
 RELEASE_S = 20e-9
 HEAD_START_S = 1.5e-6
 # 100 points a decade put the -3 dB point within 0.02 % by interpolation
@@ -63,7 +59,7 @@ def block_deck(root, bench, header, netlist):
 
 
 def opamp_inputs(log):
-    points = [f"{point}_{part}" for point in OPAMP_PHASE_POINTS for part in ("mhz", "mag", "phase_deg")]
+    points = [f"{point}_{part}" for point in model.OPAMP_PHASE_POINTS for part in ("mhz", "mag", "phase_deg")]
     return figures(log, ["gain_db", "gbw_mhz", *points, "cin_ff", "gin_us", "offset_mv", "noise_nv", "noise_1k_nv"],
                    "the op-amp bench")
 
@@ -83,12 +79,12 @@ def array_deck(header, netlist, vdd, vref):
              *(f"v_{node} {node} 0 dc {common:.6g} ac 0" for node in HELD),
              *(f"ec{bit} code{bit} 0 vdd 0 0" for bit in range(5)),
              "ecal cal_en 0 vdd 0 0", f"vrstc rst_ctl 0 pwl(0 1 {RELEASE_S:g} 1 {RELEASE_S + 1e-9:g} 0)",
-             "erst int_rst 0 rst_ctl 0 0", ".control", f"let w = {2 * math.pi * MEASURE_HZ:.10g}"]
-    for code in EDGE_CODES:
+             "erst int_rst 0 rst_ctl 0 0", ".control", f"let w = {2 * math.pi * model.MEASURE_HZ:.10g}"]
+    for code in model.EDGE_CODES:
         lines += [f"alter ec{bit} gain = {code >> bit & 1}" for bit in range(5)]
         for pair, (plus, minus) in PAIRS.items():
             lines += [f"alter v_{plus} acmag = 0.5", f"alter v_{minus} acmag = 0.5", f"alter v_{minus} acphase = 180",
-                      f"ac lin 1 {MEASURE_HZ:g} {MEASURE_HZ:g}"]
+                      f"ac lin 1 {model.MEASURE_HZ:g} {model.MEASURE_HZ:g}"]
             for node, (first, second) in (("s1", PAIRS["s1"]), ("s2", PAIRS["s2"])):
                 name = f"y_{node}_{pair}_{code}"
                 lines += [f"let {name}_re = real(i(v_{first}) - i(v_{second}))",
@@ -106,7 +102,7 @@ def array_deck(header, netlist, vdd, vref):
               f"let trip_mv = (0 - $balance0) * {TRIP_STEP_V * 1e3:g} / (balance1 - $balance0)", 'echo "trip_mv = $&trip_mv"',
               f"alter v_y3p dc = {common:.6g}", f"alter v_y3n dc = {common:.6g}",
               "alter v_y3n acmag = 0.5", "alter v_y3p acmag = 0.5", "alter v_y3p acphase = 180",
-              f"ac lin 1 {MEASURE_HZ:g} {MEASURE_HZ:g}",
+              f"ac lin 1 {model.MEASURE_HZ:g} {model.MEASURE_HZ:g}",
               "let c_rep_pf = imag(i(v_v3p) - i(v_v3n)) / w * 1e12", 'echo "c_rep_pf = $&c_rep_pf"',
               "alter v_y3n acmag = 0", "alter v_y3p acmag = 0", "alter v_y3p acphase = 0",
               # the reset opens half-way through its 1 ns fall; the charge beyond the steady drive is the ramp's head start
@@ -120,73 +116,15 @@ def array_deck(header, netlist, vdd, vref):
 
 
 def array_inputs(log):
-    names = [f"y_{node}_{pair}_{code}_{part}" for code in EDGE_CODES for pair in PAIRS for node in ("s1", "s2")
+    names = [f"y_{node}_{pair}_{code}_{part}" for code in model.EDGE_CODES for pair in PAIRS for node in ("s1", "s2")
              for part in ("re", "im")]
     return figures(log, names + ["drive_ua", "trip_mv", "c_rep_pf", "head_start_ns"], "the array bench")
 
 
-def network_from(y):
-    """Unit values and the extraction's capacitances from the half circuit's admittances.
-
-    y[s, x, code] is the current into summing node s per volt on the half-circuit node x, the others held.
-    """
-    omega = 2 * math.pi * MEASURE_HZ
-    low, high = EDGE_CODES
-
-    def cap(value):
-        return value.imag / omega
-
-    r_unit = 1 / (model.R_UNITS * y["y_s1_in_0"].real)
-    c_bank = [[cap(y[f"y_s1_o1_{code}"]) for code in EDGE_CODES], [cap(y[f"y_s2_o2_{code}"]) for code in EDGE_CODES]]
-    c_unit = sum(top - bottom for bottom, top in c_bank) / (2 * (high - low))
-    c_across_input = cap(y["y_s1_in_0"])
-    c_across_r3 = -cap(y["y_s1_o2_0"])
-    c_lead = cap(y["y_s2_o1_0"])
-    # the rest of each summing node's own capacitance is to ground and to the other side
-    c_node1 = -cap(y["y_s1_s1_0"]) - c_bank[0][0] - c_across_input - c_across_r3
-    c_node2 = -cap(y["y_s2_s2_0"]) - c_bank[1][0] - c_lead
-    return model.Network(
-        r_unit=r_unit, c_unit=c_unit,
-        c_bank_extra=tuple(bank[0] - model.FIXED_UNITS * c_unit for bank in c_bank),
-        c_lead=c_lead, c_node=(c_node1, c_node2), c_across_input=c_across_input, c_across_r3=c_across_r3)
-
-
-def opamp_from(values):
-    white, corner = model.OpAmp.noise_terms(values["noise_1k_nv"] * 1e-9, 1e3, values["noise_nv"] * 1e-9, 1e5)
-    frequency = [values[f"{point}_mhz"] * 1e6 for point in OPAMP_PHASE_POINTS]
-    phase = [values[f"{point}_phase_deg"] for point in OPAMP_PHASE_POINTS]
-    return model.OpAmp.from_bench(values["gain_db"], values["gbw_mhz"] * 1e6, frequency, phase,
-                                  input_farads=values["cin_ff"] * 1e-15, input_siemens=values["gin_us"] * 1e-6,
-                                  offset_v=values["offset_mv"] * 1e-3, noise_white=white, noise_corner_hz=corner)
-
-
 def opamp_gain_error_pct(opamp, values):
     """The model's gain magnitude against the bench's at the phase points, the larger error in percent."""
-    errors = [abs(opamp.gain(values[f"{point}_mhz"] * 1e6)) / values[f"{point}_mag"] - 1 for point in OPAMP_PHASE_POINTS]
+    errors = [abs(opamp.gain(values[f"{point}_mhz"] * 1e6)) / values[f"{point}_mag"] - 1 for point in model.OPAMP_PHASE_POINTS]
     return 100 * max(errors, key=abs)
-
-
-def launch_cycles(root):
-    """Delay from the clock edge to the reset's opening, from the engine's bridges in the cal bench, in cycles."""
-    text = (root / "benches/cal_engine_cosim.inc").read_text()
-    delays = [re.search(rf"{name}=(\S+?)n\b", text) for name in ("rise_delay", "t_fall")]
-    if not all(delays):
-        raise BenchError("the engine's bridge delays were not found")
-    return sum(float(delay[1]) for delay in delays) * 1e-9 * model.CLOCK_HZ
-
-
-def part_from(inputs, launch):
-    """The model of one part from the block benches' figures, as saved in inputs.json."""
-    opamp = opamp_from(inputs["opamp"])
-    array, comparator = inputs["array"], inputs["comparator"]
-    y = {name[:-3]: complex(array[name], array[name[:-3] + "_im"]) for name in array if name.startswith("y_") and name.endswith("_re")}
-    network = network_from(y)
-    replica = model.Replica(c_rep=array["c_rep_pf"] * 1e-12, drive_a=array["drive_ua"] * 1e-6,
-                            trip_v=array["trip_mv"] * 1e-3, head_start_s=array["head_start_ns"] * 1e-9,
-                            opamp_offset_v=opamp.offset_v, comparator_offset_v=comparator["trip_offset_mv"] * 1e-3,
-                            opamp_gbw_hz=inputs["opamp"]["gbw_mhz"] * 1e6)
-    count = model.Count(launch, comparator["delay_ns"] * 1e-9)
-    return model.Part(network, (opamp, opamp), replica, count, inputs["temperature_c"] + 273.15)
 
 
 def filter_deck(root, header, netlist, vdd):
@@ -263,7 +201,7 @@ def main(argv):
     inputs["array"] = array_inputs(run(folder, "array", array_deck(header, netlist, vdd, vref), "model"))
     inputs["temperature_c"] = temperature
     (Path(folder) / "inputs.json").write_text(json.dumps(inputs, indent=1))
-    part = part_from(inputs, launch_cycles(root))
+    part = model.part_from(inputs, model.launch_cycles(root))
     network = part.network
     print(f"r_unit_ohm = {network.r_unit:.3f}")
     print(f"c_unit_ff = {network.c_unit * 1e15:.4f}")

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 from scipy.optimize import least_squares
 
-from .cal import BenchError, differential_response, minus_3db_hz
+from .bench import BenchError, differential_response, minus_3db_hz
 
 BUTTERWORTH_Q = 1 / np.sqrt(2)
 FIT_FLOOR_DB = -10.0

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import raw, thd
+from . import raw
+from .bench import thd_dbc, tone_record
 from .plots import RecordError, option, read_runs
 
 TOP_HZ = 1.1e6
@@ -60,7 +61,7 @@ def printed(folder, name):
 
 def thd_spectrum(folder, tone_hz, start_s, cycles):
     """(frequency, dBc against the tone, THD in dBc) of the bench's own window."""
-    signal = thd.record(folder / "thd.raw", tone_hz, start_s, cycles)
+    signal = tone_record(folder / "thd.raw", tone_hz, start_s, cycles)
     magnitude = np.abs(np.fft.rfft(signal - signal.mean()))
     frequency = np.arange(len(magnitude)) * tone_hz / cycles
     kept = slice(1, int(np.searchsorted(frequency, TOP_HZ * (1 + 1e-9), side="right")))
@@ -68,7 +69,7 @@ def thd_spectrum(folder, tone_hz, start_s, cycles):
         level = 20 * np.log10(magnitude[kept] / magnitude[cycles])
     if not np.all(np.isfinite(level)):
         raise RecordError(f"{folder}: a bin of the spectrum is empty")
-    distortion = thd.thd_dbc(signal, cycles)
+    distortion = thd_dbc(signal, cycles)
     bench = printed(folder, "thd_dbc")
     if abs(distortion - bench) > 0.002:
         raise RecordError(f"{folder}: THD over this window is {distortion:.3f} dBc, the bench printed {bench:.3f}")

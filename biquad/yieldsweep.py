@@ -9,8 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model
-from .modelbench import launch_cycles, part_from
+from .model import launch_cycles, part_from
 
 DRAWS = 1000
 SEED = 20261223

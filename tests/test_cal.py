@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from biquad import cal, raw
+from biquad import bench, cal, raw
 from rawfile import write
 
 
@@ -34,7 +34,7 @@ def test_corner_needs_the_point(tmp_path):
     write(tmp_path / "ac.raw", {"frequency": frequency, "v(outp)": np.ones(201) + 0j, "v(outn)": np.zeros(201) + 0j,
                                 "v(inp)": np.ones(201) + 0j, "v(inn)": np.zeros(201) + 0j},
           complex_values=True, plotname="AC Analysis")
-    with pytest.raises(cal.BenchError):
+    with pytest.raises(bench.BenchError):
         cal.corner_hz(tmp_path / "ac.raw")
 
 
@@ -46,7 +46,7 @@ def test_missing_ac_raw_fails(tmp_path):
 def test_window_mean_weights_by_time():
     time = np.array([0.0, 1.0, 3.0, 4.0])
     assert cal.window_mean(time, np.array([0.0, 0.0, 2.0, 2.0]), 0.0, 4.0) == pytest.approx(1.0)
-    with pytest.raises(cal.BenchError):
+    with pytest.raises(bench.BenchError):
         cal.window_mean(time, time, 3.5, 4.0)
 
 
@@ -57,12 +57,12 @@ def gate_log(levels, offset="1.5e-05"):
 
 def test_bank_gates_must_match_the_code(tmp_path):
     log = gate_log({4: 0.0, 3: 1.8, 2: 1.8, 1: 1.8, 0: 1.8})
-    with pytest.raises(cal.BenchError, match="code 15"):
+    with pytest.raises(bench.BenchError, match="code 15"):
         cal.read_pass_two(log, tmp_path, 1.8, 16)
 
 
 def test_missing_gate_line_fails(tmp_path):
-    with pytest.raises(cal.BenchError):
+    with pytest.raises(bench.BenchError):
         cal.read_pass_two(gate_log({4: 1.8, 3: 0.0, 2: 0.0, 1: 0.0}), tmp_path, 1.8, 16)
 
 
@@ -80,5 +80,5 @@ def test_common_mode_error_takes_the_worst(first, second):
 
 
 def test_common_mode_far_from_vcm_fails():
-    with pytest.raises(cal.BenchError):
+    with pytest.raises(bench.BenchError):
         cal.common_mode_error(common_mode_plot(0.01, 1.2), [("ap", "an"), ("bp", "bn")], 0, 1e-6)

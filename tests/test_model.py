@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from biquad import model, modelbench, yieldsweep
-from biquad.cal import BenchError
+from biquad.bench import BenchError
 
 C_MID = 51.3
 ROOT = Path(__file__).resolve().parents[1]
@@ -96,7 +96,7 @@ def bench_log(values):
 def test_second_pole_from_the_bench_phase(pole2):
     known = model.OpAmp(dc_gain=5012, pole1_hz=16.5e3, pole2_hz=pole2)
     values = modelbench.opamp_inputs(bench_log(bench_figures(known)))
-    rebuilt = modelbench.opamp_from(values)
+    rebuilt = model.opamp_from(values)
     assert rebuilt.pole1_hz == pytest.approx(16.5e3, rel=1e-3)
     assert rebuilt.pole2_hz == pytest.approx(pole2, rel=0.01)
     assert rebuilt.zero_hz == math.inf
@@ -106,7 +106,7 @@ def test_second_pole_from_the_bench_phase(pole2):
 
 def test_leading_phase_gives_a_zero():
     known = model.OpAmp(dc_gain=5012, pole1_hz=16.5e3, zero_hz=200e6)
-    rebuilt = modelbench.opamp_from(modelbench.opamp_inputs(bench_log(bench_figures(known))))
+    rebuilt = model.opamp_from(modelbench.opamp_inputs(bench_log(bench_figures(known))))
     assert rebuilt.zero_hz == pytest.approx(200e6, rel=0.01)
     assert rebuilt.pole2_hz == math.inf
     assert rebuilt.excess_lag_deg(4e6) == pytest.approx(-math.degrees(math.atan(4e6 / 200e6)), rel=0.01)
@@ -117,21 +117,21 @@ def test_leading_phase_gives_a_zero():
 def test_fit_at_its_bound_fails(changes):
     known = model.OpAmp(dc_gain=5012, pole1_hz=16.5e3, **changes)
     with pytest.raises(ValueError, match="outside"):
-        modelbench.opamp_from(bench_figures(known))
+        model.opamp_from(bench_figures(known))
 
 
 def test_two_singularities_are_not_one():
     # they lag 4 MHz as one pole at 103 MHz would, and 10 MHz as one at 120 MHz
     known = model.OpAmp(dc_gain=5012, pole1_hz=16.5e3, pole2_hz=20e6, zero_hz=25e6)
     with pytest.raises(ValueError, match="not that of one pole"):
-        modelbench.opamp_from(bench_figures(known))
+        model.opamp_from(bench_figures(known))
 
 
 def test_phase_points_swapped_fail():
     values = bench_figures(model.OpAmp(dc_gain=5012, pole1_hz=16.5e3, pole2_hz=150e6))
     crossed = dict(values, adm4_phase_deg=values["adm10_phase_deg"], adm10_phase_deg=values["adm4_phase_deg"])
     with pytest.raises(ValueError):
-        modelbench.opamp_from(crossed)
+        model.opamp_from(crossed)
 
 
 @pytest.mark.parametrize("name", ["adm4_mhz", "adm4_phase_deg", "adm10_mag", "adm10_phase_deg"])
@@ -358,7 +358,7 @@ def test_missing_ac_file_fails(tmp_path):
 
 
 def test_network_from_admittances():
-    omega = 2 * math.pi * modelbench.MEASURE_HZ
+    omega = 2 * math.pi * model.MEASURE_HZ
     g = 1 / (17 * R_UNIT)
     y = {"y_s1_in_0": g + 1j * omega * 2e-15, "y_s1_o1_0": g * 17 / 12 + 1j * omega * (36 * C_UNIT + 30e-15),
          "y_s1_o1_31": g * 17 / 12 + 1j * omega * (67 * C_UNIT + 30e-15), "y_s2_o2_0": 1j * omega * (36 * C_UNIT + 5e-15),
@@ -366,7 +366,7 @@ def test_network_from_admittances():
          "y_s2_o1_0": g + 1j * omega * 230e-15}
     y["y_s1_s1_0"] = -(y["y_s1_in_0"] + y["y_s1_o1_0"] - y["y_s1_o2_0"] + 1j * omega * 400e-15)
     y["y_s2_s2_0"] = -(y["y_s2_o1_0"] + y["y_s2_o2_0"] + 1j * omega * 500e-15)
-    network = modelbench.network_from(y)
+    network = model.network_from(y)
     assert network.r_unit == pytest.approx(R_UNIT, rel=1e-12)
     assert network.c_unit == pytest.approx(C_UNIT, rel=1e-9)
     assert network.c_bank_extra == pytest.approx((30e-15, 5e-15), abs=1e-19)
@@ -377,7 +377,7 @@ def test_network_from_admittances():
 
 
 def test_launch_delay_from_the_engine_bridges():
-    assert modelbench.launch_cycles(ROOT) == pytest.approx(2e-9 * model.CLOCK_HZ)
+    assert model.launch_cycles(ROOT) == pytest.approx(2e-9 * model.CLOCK_HZ)
 
 
 def test_yield_spreads_and_rebuild():

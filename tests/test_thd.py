@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from biquad import raw, thd
+from biquad import bench, raw, thd
 from rawfile import write
 
 FREQUENCY = 100e3
@@ -19,17 +19,17 @@ def tone(third_dbc, second_dbc=None, cycles=2, offset=0.6):
 
 def test_known_third_harmonic():
     _, signal = tone(-60.0)
-    assert thd.thd_dbc(signal, 2) == pytest.approx(-60.0, abs=0.01)
+    assert bench.thd_dbc(signal, 2) == pytest.approx(-60.0, abs=0.01)
 
 
 def test_factor_of_two_is_seen():
     _, signal = tone(-60.0 + 20 * np.log10(2))
-    assert thd.thd_dbc(signal, 2) == pytest.approx(-53.98, abs=0.01)
+    assert bench.thd_dbc(signal, 2) == pytest.approx(-53.98, abs=0.01)
 
 
 def test_harmonics_add_in_power():
     _, signal = tone(-60.0, second_dbc=-60.0)
-    assert thd.thd_dbc(signal, 2) == pytest.approx(-56.99, abs=0.01)
+    assert bench.thd_dbc(signal, 2) == pytest.approx(-56.99, abs=0.01)
 
 
 def test_from_raw_uses_the_difference(tmp_path):
