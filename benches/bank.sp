@@ -29,6 +29,7 @@ vy3p y3p 0 {2*vref/3}
 vy3n y3n 0 {2*vref/3}
 
 .control
+save i(vg1n) i(vg1p) i(vg2n) i(vg2p)
 let f = 100e3
 let c1p = vector(32)
 let c1n = vector(32)

@@ -20,6 +20,7 @@ XP3 ib3 ib3 s3 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 X1 vdd 0 ibias cal_en ib1 ib2 ib3 bias
 
 .control
+save i(vs1) i(vs2) i(vs3) v(ib1) v(ibias)
 op
 let i1_ua = i(vs1) / 1u
 let i2_ua = i(vs2) / 1u

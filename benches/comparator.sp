@@ -31,6 +31,7 @@ Cout out 0 10f
 
 .control
 set noaskquit
+save v(out) v(a) v(b) v(vdd) i(vdd)
 let edge0 = 40.5n
 let per = 31.25n
 let ramp = 75e3

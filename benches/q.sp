@@ -13,6 +13,7 @@ rin inn_src inn 100
 * KLU solves the extracted array about twice as fast as the default solver
 .options klu
 .control
+save v(outp) v(outn) v(inp) v(inn)
 ac dec 100 1k 10meg
 write q.raw v(outp) v(outn) v(inp) v(inn)
 .endc

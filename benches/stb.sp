@@ -37,6 +37,7 @@ it3n 0 d3n dc 0 ac 0
 .control
 set appendwrite
 shell rm -f stb.raw
+save v(d1p) v(d1n) v(d2p) v(d2n) v(d3p) v(d3n) i(vt1p) i(vt1n) i(vt2p) i(vt2n) i(vt3p) i(vt3n)
 
 * op-amp 1, differential
 alter @vt1p[acmag] = 1
@@ -44,6 +45,7 @@ alter @vt1n[acmag] = 1
 alter @vt1n[acphase] = 180
 ac dec 40 100 2g
 write stb.raw v(d1p) v(d1n) v(d2p) v(d2n) v(d3p) v(d3n) i(vt1p) i(vt1n) i(vt2p) i(vt2n) i(vt3p) i(vt3n)
+destroy all
 alter @vt1p[acmag] = 0
 alter @vt1n[acmag] = 0
 alter @it1p[acmag] = 1
@@ -51,6 +53,7 @@ alter @it1n[acmag] = 1
 alter @it1n[acphase] = 180
 ac dec 40 100 2g
 write stb.raw v(d1p) v(d1n) v(d2p) v(d2n) v(d3p) v(d3n) i(vt1p) i(vt1n) i(vt2p) i(vt2n) i(vt3p) i(vt3n)
+destroy all
 alter @it1p[acmag] = 0
 alter @it1n[acmag] = 0
 
@@ -60,6 +63,7 @@ alter @vt1n[acmag] = 1
 alter @vt1n[acphase] = 0
 ac dec 40 100 2g
 write stb.raw v(d1p) v(d1n) v(d2p) v(d2n) v(d3p) v(d3n) i(vt1p) i(vt1n) i(vt2p) i(vt2n) i(vt3p) i(vt3n)
+destroy all
 alter @vt1p[acmag] = 0
 alter @vt1n[acmag] = 0
 alter @it1p[acmag] = 1
@@ -67,6 +71,7 @@ alter @it1n[acmag] = 1
 alter @it1n[acphase] = 0
 ac dec 40 100 2g
 write stb.raw v(d1p) v(d1n) v(d2p) v(d2n) v(d3p) v(d3n) i(vt1p) i(vt1n) i(vt2p) i(vt2n) i(vt3p) i(vt3n)
+destroy all
 alter @it1p[acmag] = 0
 alter @it1n[acmag] = 0
 
@@ -76,6 +81,7 @@ alter @vt2n[acmag] = 1
 alter @vt2n[acphase] = 180
 ac dec 40 100 2g
 write stb.raw v(d1p) v(d1n) v(d2p) v(d2n) v(d3p) v(d3n) i(vt1p) i(vt1n) i(vt2p) i(vt2n) i(vt3p) i(vt3n)
+destroy all
 alter @vt2p[acmag] = 0
 alter @vt2n[acmag] = 0
 alter @it2p[acmag] = 1
@@ -83,6 +89,7 @@ alter @it2n[acmag] = 1
 alter @it2n[acphase] = 180
 ac dec 40 100 2g
 write stb.raw v(d1p) v(d1n) v(d2p) v(d2n) v(d3p) v(d3n) i(vt1p) i(vt1n) i(vt2p) i(vt2n) i(vt3p) i(vt3n)
+destroy all
 alter @it2p[acmag] = 0
 alter @it2n[acmag] = 0
 
@@ -92,6 +99,7 @@ alter @vt2n[acmag] = 1
 alter @vt2n[acphase] = 0
 ac dec 40 100 2g
 write stb.raw v(d1p) v(d1n) v(d2p) v(d2n) v(d3p) v(d3n) i(vt1p) i(vt1n) i(vt2p) i(vt2n) i(vt3p) i(vt3n)
+destroy all
 alter @vt2p[acmag] = 0
 alter @vt2n[acmag] = 0
 alter @it2p[acmag] = 1
@@ -99,6 +107,7 @@ alter @it2n[acmag] = 1
 alter @it2n[acphase] = 0
 ac dec 40 100 2g
 write stb.raw v(d1p) v(d1n) v(d2p) v(d2n) v(d3p) v(d3n) i(vt1p) i(vt1n) i(vt2p) i(vt2n) i(vt3p) i(vt3n)
+destroy all
 alter @it2p[acmag] = 0
 alter @it2n[acmag] = 0
 
@@ -108,6 +117,7 @@ alter @vt3n[acmag] = 1
 alter @vt3n[acphase] = 180
 ac dec 40 100 2g
 write stb.raw v(d1p) v(d1n) v(d2p) v(d2n) v(d3p) v(d3n) i(vt1p) i(vt1n) i(vt2p) i(vt2n) i(vt3p) i(vt3n)
+destroy all
 alter @vt3p[acmag] = 0
 alter @vt3n[acmag] = 0
 alter @it3p[acmag] = 1
@@ -115,6 +125,7 @@ alter @it3n[acmag] = 1
 alter @it3n[acphase] = 180
 ac dec 40 100 2g
 write stb.raw v(d1p) v(d1n) v(d2p) v(d2n) v(d3p) v(d3n) i(vt1p) i(vt1n) i(vt2p) i(vt2n) i(vt3p) i(vt3n)
+destroy all
 alter @it3p[acmag] = 0
 alter @it3n[acmag] = 0
 
@@ -124,6 +135,7 @@ alter @vt3n[acmag] = 1
 alter @vt3n[acphase] = 0
 ac dec 40 100 2g
 write stb.raw v(d1p) v(d1n) v(d2p) v(d2n) v(d3p) v(d3n) i(vt1p) i(vt1n) i(vt2p) i(vt2n) i(vt3p) i(vt3n)
+destroy all
 alter @vt3p[acmag] = 0
 alter @vt3n[acmag] = 0
 alter @it3p[acmag] = 1
@@ -131,6 +143,7 @@ alter @it3n[acmag] = 1
 alter @it3n[acphase] = 0
 ac dec 40 100 2g
 write stb.raw v(d1p) v(d1n) v(d2p) v(d2n) v(d3p) v(d3n) i(vt1p) i(vt1n) i(vt2p) i(vt2n) i(vt3p) i(vt3n)
+destroy all
 alter @it3p[acmag] = 0
 alter @it3n[acmag] = 0
 .endc

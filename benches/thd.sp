@@ -14,6 +14,7 @@ rin inn_src inn 100
 * KLU solves the extracted array about twice as fast as the default solver
 .options klu
 .control
+save v(outp) v(outn)
 run
 linearize v(outp) v(outn)
 write thd.raw v(outp) v(outn)

@@ -79,7 +79,9 @@ def array_deck(header, netlist, vdd, vref):
              *(f"v_{node} {node} 0 dc {common:.6g} ac 0" for node in HELD),
              *(f"ec{bit} code{bit} 0 vdd 0 0" for bit in range(5)),
              "ecal cal_en 0 vdd 0 0", f"vrstc rst_ctl 0 pwl(0 1 {RELEASE_S:g} 1 {RELEASE_S + 1e-9:g} 0)",
-             "erst int_rst 0 rst_ctl 0 0", ".control", f"let w = {2 * math.pi * model.MEASURE_HZ:.10g}"]
+             "erst int_rst 0 rst_ctl 0 0", ".control",
+             "save " + " ".join(f"i(v_{node})" for node in ("v1n", "v1p", "v2n", "v2p", "v3p", "v3n")) + " v(cmpa) v(cmpb)",
+             f"let w = {2 * math.pi * model.MEASURE_HZ:.10g}"]
     for code in model.EDGE_CODES:
         lines += [f"alter ec{bit} gain = {code >> bit & 1}" for bit in range(5)]
         for pair, (plus, minus) in PAIRS.items():
@@ -133,10 +135,10 @@ def filter_deck(root, header, netlist, vdd):
              f'.include "{root}/benches/fixed_levels.inc"', f'.include "{root}/benches/nodeset.inc"',
              "xdut vdd 0 vref ibias clk inp inn outp outn vcm code4 code3 code2 code1 code0 cal_en int_rst cmp biquad",
              "vip inp_src 0 dc {2*vref/3} ac 0.5", "vin inn_src 0 dc {2*vref/3} ac 0.5 180",
-             "rip inp_src inp 100", "rin inn_src inn 100", ".control", "set appendwrite"]
+             "rip inp_src inp 100", "rin inn_src inn 100", ".control", "set appendwrite", "save v(outp) v(outn) v(inp) v(inn)"]
     for code in range(model.CODES):
         lines += [f"alter vc{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(5)]
-        lines += [f"ac {SWEEP}", "write ac.raw v(outp) v(outn) v(inp) v(inn)"]
+        lines += [f"ac {SWEEP}", "write ac.raw v(outp) v(outn) v(inp) v(inn)", "destroy all"]
     return "\n".join(lines + [".endc", ".end"])
 
 

@@ -34,8 +34,10 @@ export HOLD_SLACK_MARGIN = 0.1
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
 
 # floorplan
-export CORE_UTILIZATION = 65
-export PLACE_DENSITY = 0.8
+# The core is left sparse so that the router has room on a loaded machine. At 65 % and 0.8, an engine with
+# four sets of thresholds still had detailed-routing violations when the bench's 30 minutes ran out.
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY = 0.6
 
 export OR_SEED = 1
 export NUM_CORES ?= 2
