@@ -13,6 +13,7 @@ rin inn_src inn 100
 
 .noise v(outp,outn) vip dec 50 1k 1meg
 .control
+save onoise_spectrum onoise_total
 run
 write noise_spectrum.raw noise1.onoise_spectrum
 setplot noise2

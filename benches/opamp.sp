@@ -66,8 +66,8 @@ CL3n b3 0 1p
 
 .control
 set noaskquit
-* only the nodes read below are kept. The list is deleted before the noise run and set again after it, because
-* ngspice runs no noise analysis while a save list stands.
+* only the vectors read below are kept. The list is replaced around the noise run, because ngspice runs no noise
+* analysis while the list names none of its own vectors.
 save v(xp) v(xn) v(inp) v(inn) i(vtp) i(vtn) i(vgp) i(vgn) i(vdd1) v(vdd1) v(a2) v(b2)
 
 * operating point
@@ -199,6 +199,7 @@ echo "gin_us = $&gin_us"
 
 * noise (x2, unity gain: output noise = input noise)
 delete all
+save onoise_spectrum onoise_total
 noise v(a2,b2) vn2 dec 20 1k 1Meg
 * current plot: integrated noise from 1 kHz to 1 MHz; the spectra are in the one before
 let noise_int_uv = onoise_total*1e6
@@ -213,6 +214,7 @@ echo "noise_1k_nv = $&noise_1k_nv"
 
 * start-up: x2 from outputs and inputs at vdd, x3 from the stuck-low state at vss
 * each error is the largest common-mode excursion from vcm after 1.5 us, signed
+delete all
 save v(a2) v(b2) v(vcm2) v(a3) v(b3) v(vcm3) v(xp) v(xn) v(inp) v(inn) i(vdd1)
 tran 5n 3u
 let late = time ge 1.5u
