@@ -4,8 +4,10 @@ Design review
 The architecture was reviewed before design work by reviewers who had the specification and the plan only. Each
 finding below names the failing case, its severity, the fix taken into the design, and the test or run that covers
 it. Findings 11 to 15 come from a reading of the first transistor-level circuit against the plan, findings 16 to 18
-from a review of the plan's second revision, and findings 19 to 24 from a review of the signed-off circuit and of the
-plan's third revision (the drawn op-amp and the octave modes). More faults were found by the circuit's own benches
+from a review of the plan's second revision, findings 19 to 24 from a review of the signed-off circuit and of the
+plan's third revision (the drawn op-amp and the octave modes), and findings 25 to 32 from a review of the drawn
+op-amp and of the plan's fourth revision (lean simulation, the drawn comparator and bias, the eight-cycle mode
+change). More faults were found by the circuit's own benches
 and are listed after the table. The cal, thd, q, noise, stb and model benches simulate the extracted netlists of the
 drawn op-amp and RC array, and a covering run on them is marked (extracted op-amp and array).
 
@@ -205,6 +207,69 @@ drawn op-amp and RC array, and a covering run on them is marked (extracted op-am
      - Row model (``model``, extracted op-amp and array), which prints the fitted pole or zero, and
        ``tests/test_model.py``, which recovers a known second pole and a known zero and fails fits beyond the
        bounds.
+   * - 25
+     - The op-amp's mirror families were drawn with unequal finger widths (the ns diode one 4 um finger against 44
+       fingers of 5 um), and the kit picks a model bin and scales the corner shift of the threshold by a device's
+       whole width. The op-amp bench at ss_cold gave 0.873 mA and 0.798 V of output common mode on the schematic
+       against 0.774 mA and 0.787 V on the extracted cell.
+     - serious
+     - Every mirror family is drawn from one unit finger, its ratio set by the finger count, and the schematic is
+       written finger for finger (w one finger, m and mult the count, never nf).
+     - The op-amp bench on the schematic and on the extracted cell at tt, ss_cold and ff_hot and the offset's sigma
+       over 30 seeds at tt, recorded in the design notes (Mirrors from one unit finger). ``tests/test_layout.py``
+       checks that each drawn family has one finger width.
+   * - 26
+     - The extracted op-amp held 249 transistor fingers against the schematic's 36 devices. One cal run at tt took
+       about 31 minutes alone against 8 on the schematic op-amp.
+     - serious
+     - Parallel fingers of the extracted netlist are merged into one device with m and mult the count, remade from
+       the GDS in the GDS's own build step, and the configurations simulate the merged netlist.
+     - ``make merge-check`` in ``make test`` (the op-amp bench at ss_cold on the merged and the finger-by-finger
+       netlists within 0.1 %), the layout faults caught on the merged netlist in CI's signoff run, and the records in
+       the design notes (Merged netlist).
+   * - 27
+     - The model bench's 32 AC sweeps kept every node, about 3.2 GB a run, and CI's model run was killed for memory
+       beside the records.
+     - moderate
+     - Every bench saves only the nodes that it reads and frees each analysis once written.
+     - The peak resident memory of each bench at tt, recorded in the design notes (Memory of the benches).
+   * - 28
+     - Four sets of 31 code thresholds for a two-cycle mode change left 7 detailed-routing violations when the flow
+       bench's 30 minutes ran out, at 65 % core utilisation and a placement density of 0.8.
+     - serious
+     - The mode change may take up to eight cycles, so one set of thresholds searched in steps can serve the four
+       modes, and the floorplan is set to 45 % and 0.6.
+     - Rows setup_slack, hold_slack and route (``flow``) on today's engine at the sparser floorplan. The mode engine
+       is not built yet, so its flow has not been run.
+   * - 29
+     - The engine stops its clock once done is asserted, so a mode search after calibration would never run, and a
+       part calibrated at 2 MHz and switched to 4 MHz would keep the 2 MHz code (about 6 % high at tt).
+     - serious
+     - mode[1:0] is synchronised on the free-running clock, the gate reopens while it differs from the latched mode
+       until the search ends, a change during the search restarts it, and after err the code holds.
+     - Not yet run. The engine testbench's mode-change cases and the mode-change run on transistors come with the
+       octave modes.
+   * - 30
+     - THD and noise per mode in the cal bench's second pass would take each cal run from about 6 to 30 minutes or
+       more, past its time-out at ss_cold.
+     - serious
+     - The second pass gives each mode's corner and Q only. THD, noise and the margins per mode come from their own
+       benches at codes 0, 16 and 31, out of the seed runs.
+     - Not yet run. The per-mode rows come with the octave modes.
+   * - 31
+     - The comparator's offset enters the count, and a drawn comparator at 2 mV of offset sigma would take the
+       corner past 4 % at ff_hot while ten seeds at tt can still pass.
+     - moderate
+     - A project row on the drawn comparator alone: its trip offset's sigma over 30 fixed seeds at most 1 mV.
+     - Not yet run. The row comes with the drawn comparator.
+   * - 32
+     - A merge by nets and length alone would turn eight 4 um fingers and one 1 um finger into nine fingers of
+       3.67 um that the layout does not have, and LVS, which compares total sizes, would not see it.
+     - moderate
+     - The merge key holds the finger width, and drain and source are an unordered pair, with areas and perimeters
+       swapped for a finger listed the other way.
+     - ``tests/test_merge.py`` on hand-written and real extracted netlists, and ``make merge-check`` in ``make
+       test``.
 
 Found in simulation
 -------------------
