@@ -12,9 +12,9 @@ from .bench import BenchError, differential_response, minus_3db_hz, run, signoff
 
 CLOCK_HZ = 32e6
 RAMP_S = 1e-6
-RELEASE_S = 2e-6
-STOP_S = 11e-6
-STEP_S = 2e-9
+RELEASE_S = 1.5e-6
+STOP_S = 10.5e-6
+STEP_S = 4e-9
 STARTUP_S = 1.5e-6
 SETTLED_S = 1e-6
 OFFSET_MATCH_V = 10e-6

@@ -273,13 +273,31 @@ Cal transient's time step
    XSPICE bridges are in, so the comparator's regeneration at every clock edge took about 50 steps of 10 ps, and
    the 0.5 ns transient step also capped every step between edges. The pass-1 deck of CI's tt run, cut at 3 us and
    run three ways side by side, took 660 s as it was, 442 s with ``set xtrtol=7`` and 591 s with a 2 ns step. The
-   cal bench now keeps trtol at 7 in pass 1 and takes a 2 ns step. ``signoff sim signoff/biquad.toml cal`` at tt,
-   ss_cold and ff_hot (schematic comparator and bias, extracted op-amp and array) gave the same count (126, 159,
-   97), code (14, 3, 29), power (2.8575, 2.6420, 3.0538 mW), calibrated corner (-0.1579, +0.4431, +0.9043 %),
-   untrimmed corner and start-up figure as CI's run of the previous bench, and trip times within 0.001 cycle; the
-   replica's start against the clock edge moved by up to 0.002 cycle (60 ps), the resolution of the coarser step. A
-   run now takes about 22 minutes at tt with the machine's eight cores busy, against 33 minutes under CI's load
-   before.
+   cal bench then kept trtol at 7 in pass 1 and took a 2 ns step, with the same count, code, power and corner at tt,
+   ss_cold and ff_hot and trip times within 0.001 cycle.
+
+   On the merged netlist pass 1 at tt holds 24,433 time points. About 36 fall on each clock edge, 25 of them within
+   its 1 ns ramp, where the comparator regenerates and the engine's bridges take their events, and the rest are
+   2 ns steps between edges: about 2,900 points a microsecond while the clock runs, and 1,260 after done, when only
+   the clock's own edges remain. The supply ramp and the wait before the reset's release take 5,022 points, and the
+   window after done 5,176. The window after done stays, because the power figure is read from 1 us after done and
+   pass 1's output offset needs about 2 us to come within 10 uV of pass 2's. The bench now releases rst_n at 1.5 us
+   (0.5 us after the ramp) instead of 2 us, stops at 10.5 us instead of 11 us, so a latch time of up to 7.5 us can
+   still be read, and takes a 4 ns step between edges. ``signoff sim signoff/biquad.toml cal --samples 0`` on the
+   merged netlists of the drawn op-amp and array, before and after, run side by side:
+
+   ======== ============== ============== ======= ====== ============ ============== ==============
+   Corner   Trip, cycles   Trip, cycles   Count   Code   Power, mW    Corner error   Wall time
+            before         after                                                     before, after
+   ======== ============== ============== ======= ====== ============ ============== ==============
+   tt       123.694        123.697        126     14     2.8575       -0.1579 %      196 s, 174 s
+   ss_cold  156.501        156.510        159     3      2.6420       +0.4431 %      290 s, 263 s
+   ff_hot   94.6939        94.6946        97      29     3.0538       +0.9043 %      208 s, 193 s
+   ======== ============== ============== ======= ====== ============ ============== ==============
+
+   Count, code, power, start-up figure, calibrated and untrimmed corner are unchanged to their printed digits at
+   the three corners, and pass 1 now holds 21,317 points at tt. The replica's start against the clock edge moved by
+   up to 0.001 cycle.
 
 The op-amp's second pole
    The model's op-amp was fitted from its gain and phase at 1 MHz, where the lag beyond the first pole is too small

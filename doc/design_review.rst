@@ -79,7 +79,7 @@ drawn op-amp and RC array, and a covering run on them is marked (extracted op-am
    * - 9
      - The plan's CI time summed to 32 minutes before the build.
      - moderate
-     - signoff runs the benches in parallel on every core. The cal bench keeps its transient to 11 us.
+     - signoff runs the benches in parallel on every core. The cal bench keeps its transient to 10.5 us.
      - The CI wall time recorded in the README. The benches on the extracted netlists use ngspice's KLU solver, which
        halves the cal bench's time with the same figures.
    * - 10
