@@ -191,3 +191,28 @@ def test_every_port_is_labelled_on_a_metal_of_the_top_cell(primitives, opamp):
         index = layout.layer(*primitives.LAYERS[name + ".label"])
         labels |= {shape.text.string for shape in top.shapes(index).each() if shape.is_text()}
     assert labels == set(opamp.PORTS)
+
+
+# Magic's finger-by-finger netlist of the drawn op-amp, which make layout writes before pytest runs, and the
+# schematic. The kit picks a model bin by a device's own width, so a mirror family keeps one finger width and length.
+MIRROR_FAMILIES = {"pb": ("pb",), "nb": ("nb",), "ns": ("ns",), "cmp": ("cmp", "cmr")}
+
+
+def fingers_by_gate(text):
+    units = defaultdict(set)
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "Xx" and "fet_01v8" in words[5]:
+            values = dict(word.split("=") for word in words[6:] if "=" in word)
+            units[words[2]].add((float(values["w"]), float(values["l"])))
+    return units
+
+
+@pytest.mark.parametrize("source", ["build/fingers/opamp.spice", "spice/opamp.sp"])
+def test_mirror_families_have_one_unit_finger(source):
+    path = Path(__file__).parent.parent / source
+    assert path.exists(), f"{source} is missing: make layout writes the extracted netlist"
+    units = fingers_by_gate(path.read_text())
+    for family, gates in MIRROR_FAMILIES.items():
+        found = set().union(*(units[gate] for gate in gates))
+        assert len(found) == 1, (family, found)
