@@ -217,7 +217,8 @@ drawn op-amp and RC array, and a covering run on them is marked (extracted op-am
        written finger for finger (w one finger, m and mult the count, never nf).
      - The op-amp bench on the schematic and on the extracted cell at tt, ss_cold and ff_hot and the offset's sigma
        over 30 seeds at tt, recorded in the design notes (Mirrors from one unit finger). ``tests/test_layout.py``
-       checks that each drawn family has one finger width.
+       checks that the pb, nb, ns and cmp mirror families each have one finger width and length, in the extracted
+       netlist and in the schematic.
    * - 26
      - The extracted op-amp held 249 transistor fingers against the schematic's 36 devices. One cal run at tt took
        about 31 minutes alone against 8 on the schematic op-amp.
