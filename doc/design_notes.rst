@@ -207,13 +207,16 @@ Resistor channel pads
 Drawn op-amp
 ------------
 
-The op-amp is one cell of 151 by 154 um (0.0232 mm2), drawn by its own script from the same primitives as the
-array. The MIM block (23 Miller units and 5 sense-bypass units a side, the sides interleaved in point-mirrored pairs,
-inside a vss dummy ring) and the res_high_po block sit above a strip of met4 rails that carries every port label,
-and the transistors hang below the rails. The input pair and its start-up pair are a two-dimensional common
-centroid with dummies, the tail, CMFB tails and bias diode share one interdigitated row with the diode in the middle,
-and the second stage is drawn as two halves mirrored about the cell's vertical axis. The area is about 16 % above
-the plan's 0.02 mm2, mostly in the MIM block's dummy ring and the rail strip.
+The op-amp is one cell of 181.9 by 159.1 um (0.0290 mm2, ``opamp.area_um2`` of ``signoff run signoff/opamp.toml``),
+drawn by its own script from the same primitives as the array. The MIM block (23 Miller units and 5 sense-bypass
+units a side, the sides interleaved in point-mirrored pairs, inside a vss dummy ring) and the res_high_po block sit
+above a strip of met4 rails that carries every port label, and the transistors hang below the rails. The input pair
+and its start-up pair are a two-dimensional common centroid with dummies, the tail, CMFB tails and bias diode share
+one interdigitated row with the diode in the middle, and the second stage is drawn as two halves mirrored about the
+cell's vertical axis. The area is about 45 % above the plan's 0.02 mm2. Before the mirror families were drawn from
+one unit finger the cell was 151 by 154 um (0.0232 mm2, 16 % above the plan, mostly in the MIM block's dummy ring
+and the rail strip); that redraw put the pb and cmp families' 2 um fingers in two blocks of their own and the output
+sinks in 28 fingers of 4 um instead of 22 of 5 um (Mirrors from one unit finger, below).
 
 Latch-up spacing in tall rows
    Magic's LU.2 rule flagged 102 places where n-diffusion lay more than 15 um from a substrate tap: the taps ran on
@@ -234,6 +237,37 @@ Capacitor centroids
    The sides are now placed in point-mirrored pairs, with one mixed pair near the centre for each side's odd unit.
    With an odd count and no centre site an exact common centroid cannot be drawn, and each side's centroid stays
    0.065 of a unit pitch (Miller) and 0.1 (sense bypass) from the centre.
+
+Mirrors from one unit finger
+   The op-amp's mirror families were first drawn with unequal finger widths: the ns diode one 4 um finger against
+   22 fingers of 5 um in the output sinks, the pb diode and its 10 uA copies 4 um fingers against 2 um in the fixed
+   loads, the cmp diode 8 um against 9 um in the CMFB shares. The kit picks a model's size bin by a device's whole
+   width and scales the threshold's corner shift by it, so these ratios were off at tt and moved with the corner,
+   and the schematic, one wide device each, simulated another circuit: the op-amp bench at ss_cold gave 0.873 mA
+   and 0.798 V of output common mode on the schematic against 0.774 mA and 0.787 V on the extracted cell, and a
+   start-up error of -2.8 against -16.3 mV. Each family is now drawn from one unit finger: the ns sinks are 28
+   fingers of 4 um beside the one 4 um diode, the pb family 2 um fingers (8 in the diode, 8 in each 10 uA copy, 4 in
+   each fixed load) and the cmp family 2 um fingers (16 in the diode, 18 in each CMFB share), each family in a block
+   of its own. spice/opamp.sp and the switches of spice/rc_array.sp give every device one finger's w and l with m
+   and mult the drawn count; LVS and signoff take m and mult, so no device is written as repeated instances. The
+   op-amp bench (``signoff sim signoff/opamp.toml opamp --samples 0``, schematic with ``--schematic`` against the
+   merged extracted cell):
+
+   ======== ================ ================ ================== ================== ==================
+   Corner   Supply, mA       Output cm, V     pm_dm, degrees     pm_cm, degrees     Start-up, mV
+            sch., extracted  sch., extracted  sch., extracted    sch., extracted    sch., extracted
+   ======== ================ ================ ================== ================== ==================
+   tt       0.76381, 0.76381 0.79931, 0.79926 69.41, 64.39       58.43, 58.57       -0.787, -0.843
+   ss_cold  0.7512, 0.75118  0.7978, 0.79767  75.95, 68.41       59.31, 58.76       -2.715, -2.912
+   ff_hot   0.77271, 0.77272 0.80079, 0.80084 63.65, 59.54       54.04, 54.41       0.863, 0.921
+   ======== ================ ================ ================== ================== ==================
+
+   Current now agrees within 0.01 % and the output common mode within 0.13 mV at the three corners, against the
+   issue's 2 % and 3 mV. The margins are not set by the mirrors: the schematic carries no wiring capacitance, and
+   its differential margin lies 4 to 7.5 degrees above the extracted cell's (unity-gain frequency 52.3 against 50.4
+   MHz at tt). The bench's supply current at tt moved from 0.779 mA on the old layout to 0.764 mA, and the
+   schematic's from 0.823 mA, since the 28 sinks of 4 um carry less than the old 22 of 5 um did against a 4 um
+   diode.
 
 Filter on the extracted op-amp
    With the op-amp drawn, the q and stb benches (``signoff sim signoff/biquad.toml q stb`` at tt, ss_cold and
@@ -263,8 +297,9 @@ Calibrated corner over the seeds at ss_cold
    and latched code 4 at -2.04 %, within the specification's 4 % but outside the plan's 1.5 %. At the bottom of the
    bank one code moves the corner by about 2.5 %, and the nominal count lies next to the quotient threshold between
    codes 3 and 4, so any draw that moves the count by one crosses it. Which draw does so in sample 5 was not
-   separated; the op-amp's offset spreads wider on the extracted cell (0.58 mV sigma in the yield record, 0.21 mV
-   on the schematic). No change was made: the engine's constants stay as set from tt, and the yield record gives
+   separated. The yield record gave the op-amp's offset a sigma of 0.58 mV on the extracted cell against 0.21 mV on
+   the schematic, each over 10 seeds, whose standard error is about a quarter of the figure; over more seeds the two
+   lie within about 0.1 mV of each other (Mirrors from one unit finger). No change was made: the engine's constants stay as set from tt, and the yield record gives
    96.1 % of the draws within 2 % at ss_cold.
 
 Cal transient's time step
