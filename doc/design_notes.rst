@@ -388,6 +388,14 @@ Engine clock gate
    it open. A first testbench case counted only rising gated edges and would have passed a gated clock stuck high,
    so the case also checks the gated clock's level while clk is high.
 
+Engine's floorplan
+   An engine with a mode input and four sets of 31 code thresholds still had 7 detailed-routing violations when the
+   flow bench's 30 minutes ran out, at a core utilisation of 65 % and a placement density of 0.8. That engine was
+   taken back out, and the floorplan now leaves the router room: 45 % and 0.6. On today's engine, ``signoff sim
+   signoff/biquad.toml flow`` ran in 212 s of wall time (GNU time) beside nine simulations on the 8 cores (load
+   average about 9), with setup slack 4.29 ns, hold slack 0.194 ns, no routing or KLayout DRC errors and no antenna
+   nets, and the gated engine at 0.030 mW (0.205 mW with the gate open). Its largest process held 634 MB.
+
 Unknown test in the engine testbench
    Icarus 13 returned 1 from $isunknown on a concatenation of known wires, so the reset test flagged outputs that
    were not unknown. The testbench tests for x and z with an XOR reduction instead.
