@@ -392,8 +392,8 @@ Engine's floorplan
    An engine with a mode input and four sets of 31 code thresholds still had 7 detailed-routing violations when the
    flow bench's 30 minutes ran out, at a core utilisation of 65 % and a placement density of 0.8. That engine was
    taken back out, and the floorplan now leaves the router room: 45 % and 0.6. On today's engine, ``signoff sim
-   signoff/biquad.toml flow`` ran in 212 s of wall time (GNU time) beside nine simulations on the 8 cores (load
-   average about 9), with setup slack 4.29 ns, hold slack 0.194 ns, no routing or KLayout DRC errors and no antenna
+   signoff/biquad.toml flow`` ran in 212 s of wall time (GNU time) beside seven to nine other ngspice runs on the 8
+   cores (load average about 9), with setup slack 4.29 ns, hold slack 0.194 ns, no routing or KLayout DRC errors and no antenna
    nets, and the gated engine at 0.030 mW (0.205 mW with the gate open). Its largest process held 634 MB.
 
 Unknown test in the engine testbench
