@@ -269,6 +269,31 @@ Mirrors from one unit finger
    schematic's from 0.823 mA, since the 28 sinks of 4 um carry less than the old 22 of 5 um did against a 4 um
    diode.
 
+Merged netlist
+   Magic writes one transistor a finger, so the extracted op-amp held 329 fingers where the schematic holds 40
+   devices, and every filter bench on it ran about four times as long as on the schematic. layout/merge.py reads
+   the netlist that ``signoff extract`` writes and merges the fingers that share all four nets (drain and source as
+   an unordered pair, with the areas and perimeters of a finger listed the other way swapped), the model, the
+   length and the finger width into one device: one finger's w and l, m and mult the finger count, and the
+   fingers' mean areas and perimeters. Fingers that differ in any of these stay apart, and capacitors, resistors and
+   cards pass unchanged; a line that it cannot read stops it with an error. The Makefile's rule for
+   build/gds/CELL.gds writes the finger-by-finger netlist (build/fingers) and the merged one (build/merged) in the
+   same step, so every planted layout fault's build remakes both. opamp.toml and rc_array.toml simulate the merged
+   netlist through the cell's ``extracted`` key and biquad.toml through the cell's ``netlist`` key; lvs runs on the
+   GDS as before. The op-amp goes from 329 fingers to 40 devices and the array from 134 to 76 (the array's
+   resistors and capacitors stay one unit each). ``make merge-check``, part of ``make test``, runs the op-amp bench
+   at ss_cold on both netlists and fails on a figure more than 0.1 % apart (angles 0.1 degree, a leakage below
+   1 uA 1 nA, an offset that is numerically zero 1 uV); at tt a merge written with nf instead of m and mult would
+   pass, at ss_cold it does not. tests/test_merge.py checks the script on small hand-written netlists and on the
+   extracted op-amp.
+
+   The op-amp bench (``signoff sim signoff/opamp.toml opamp --samples 0 -j1``, the finger-by-finger netlist with
+   ``-D extracted=build/fingers/{cell}.spice``), four runs side by side: at tt and at ss_cold every printed figure
+   is the same on both netlists (tt: 0.76381 mA, 0.79926 V, 64.388 and 58.566 degrees, 74.132 dB; ss_cold: 0.75118
+   mA, 0.79767 V, 68.414 and 58.764 degrees) except the power-down leakage at ss_cold (0.25475 against 0.25465 nA)
+   and the start-up error at tt (-0.84257 against -0.84255 mV). A run took 7.1 s merged against 31.7 s on the
+   fingers at tt and 6.9 against 30.0 s at ss_cold, and its largest process held 121 MB against 818 MB.
+
 Filter on the extracted op-amp
    With the op-amp drawn, the q and stb benches (``signoff sim signoff/biquad.toml q stb`` at tt, ss_cold and
    ff_hot) gave Q from -1.71 % (ss_cold, code 0) to +0.56 % (ff_hot, code 0), against -1.85 to +0.38 % with the
