@@ -270,7 +270,7 @@ Mirrors from one unit finger
    diode.
 
 Merged netlist
-   Magic writes one transistor a finger, so the extracted op-amp held 329 fingers where the schematic holds 40
+   Magic writes one transistor a finger, so the extracted op-amp held 329 fingers where the schematic holds 36
    devices, and every filter bench on it ran about four times as long as on the schematic. layout/merge.py reads
    the netlist that ``signoff extract`` writes and merges the fingers that share all four nets (drain and source as
    an unordered pair, with the areas and perimeters of a finger listed the other way swapped), the model, the
@@ -280,8 +280,9 @@ Merged netlist
    build/gds/CELL.gds writes the finger-by-finger netlist (build/fingers) and the merged one (build/merged) in the
    same step, so every planted layout fault's build remakes both. opamp.toml and rc_array.toml simulate the merged
    netlist through the cell's ``extracted`` key and biquad.toml through the cell's ``netlist`` key; lvs runs on the
-   GDS as before. The op-amp goes from 329 fingers to 40 devices and the array from 134 to 76 (the array's
-   resistors and capacitors stay one unit each). ``make merge-check``, part of ``make test``, runs the op-amp bench
+   GDS as before. The op-amp goes from 329 fingers to 40 devices (the schematic's 36 and four sets of dummies with
+   every terminal on a rail) and the array's transistors from 134 to 76 (its resistors and capacitors stay one unit
+   each). ``make merge-check``, part of ``make test``, runs the op-amp bench
    at ss_cold on both netlists and fails on a figure more than 0.1 % apart (angles 0.1 degree, a leakage below
    1 uA 1 nA, an offset that is numerically zero 1 uV); at tt a merge written with nf instead of m and mult would
    pass, at ss_cold it does not. tests/test_merge.py checks the script on small hand-written netlists and on the
