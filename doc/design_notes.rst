@@ -304,8 +304,9 @@ Filter on the extracted op-amp
    moves Q by about 2 %, so two units would put ff_hot near +2.7 %, and the spread over the corners (2.3 %) comes
    from the op-amps' crossover, which a lead that follows the code cannot track. The cal bench at tt counted 126
    and latched code 14 at -0.16 %, as with the schematic op-amp, so the engine's constants were kept. The extracted
-   op-amp carries 249 transistor fingers against 44 devices in the schematic, and one cal run at tt now takes about
-   31 minutes instead of 8.
+   op-amp carried 249 transistor fingers against 44 devices in the schematic, and one cal run at tt took about 31
+   minutes instead of 8. The figures of this paragraph are from the first layout. On the merged netlist of the
+   redrawn op-amp (Merged netlist) one cal run at tt takes 3 to 6 minutes beside other runs.
 
 Records beside CI
    The records on the extracted op-amp were first run at low priority beside a whole CI run. The cal transients of
@@ -358,7 +359,9 @@ Cal transient's time step
 
    Count, code, power, start-up figure, calibrated and untrimmed corner are unchanged to their printed digits at
    the three corners, and pass 1 now holds 21,317 points at tt. The replica's start against the clock edge moved by
-   up to 0.001 cycle.
+   up to 0.001 cycle. The table is from the op-amp's layout before its mirror families were redrawn from one unit
+   finger; on the redrawn op-amp the tt run gives a trip time of 123.63 cycles, count 126, code 14, 2.8037 mW and
+   -0.1649 % (Merged netlist).
 
 The op-amp's second pole
    The model's op-amp was fitted from its gain and phase at 1 MHz, where the lag beyond the first pole is too small
