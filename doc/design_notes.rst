@@ -58,6 +58,34 @@ Solver on the extracted array
    stb benches at tt gave the figures of CI to the last printed digit with KLU, in 4 minutes for the three. The
    noise bench and the op-amp bench keep the default solver, because KLU breaks .noise.
 
+Memory of the benches
+   Every bench deck names the vectors that it reads in a ``save`` line, and the model bench's 32 AC sweeps and the
+   stb bench's loop-gain runs free each analysis (``destroy all``) once it is written. Before this, the model bench
+   kept every node of all 32 sweeps: on the merged netlists its run at tt held 1.71 GB (it held about 3.2 GB on the
+   finger-by-finger op-amp). The largest resident set of each bench's run at tt (GNU time's maximum, ``signoff sim
+   CONFIG BENCH --corner tt --samples 0 -j1``, on the merged netlists, each run beside up to seven others):
+
+   =================== ============ ========== =====================
+   Configuration       Bench        Peak, MB   Wall time, min:s
+   =================== ============ ========== =====================
+   biquad.toml         cal          259        5:58 and 3:13
+   biquad.toml         model        247        2:28 (1:48 before)
+   biquad.toml         thd          244        6:34
+   biquad.toml         q            244        0:15
+   biquad.toml         stb          243        3:55
+   biquad.toml         noise        242        0:37
+   biquad.toml         comparator   247        0:58
+   biquad.toml         opamp        121        0:08
+   biquad.toml         bias         105        0:01
+   biquad.toml         flow         634        3:32
+   rc_array.toml       bank         145        0:23
+   opamp.toml          opamp        121        0:10
+   =================== ============ ========== =====================
+
+   Every run stays under 1 GB, so CI's eight parallel runs need about 2 GB. The op-amp bench on the
+   finger-by-finger netlist held 818 MB (Merged netlist). The model bench gave the same row (0.3194 %) before and
+   after.
+
 Failures and fixes
 ------------------
 
