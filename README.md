@@ -47,10 +47,10 @@ CI's `signoff run` unless the source says otherwise.
 ## Use
 
     make cal        # calibration at tt on transistors: prints each pass as it runs, then count, code and corner error
-    make test       # Python packages, pytest, signoff run on every configuration in signoff/, and the open items
+    make test       # Python packages, pytest, the merge check, signoff run on every configuration in signoff/, and the open items
     make logic      # the engine's self-checking testbench against the model, in Icarus
     make flow       # the engine through the kit's OpenROAD flow on sky130hd, with its slack and its power after calibration
-    make layout     # the drawn op-amp and RC array, build/gds/opamp.gds and build/gds/rc_array.gds
+    make layout     # the drawn op-amp and RC array in build/gds, with their extracted netlists finger by finger and merged
     make mismatch   # the cal bench's 10 fixed seeds at tt, ss_cold and ff_hot, recorded in results/mismatch.txt
     make crossings  # block and cal benches at the crossings, recorded in results/crossings.txt
     make schematic  # the filter's benches on the schematic array at the three corners, recorded in results/schematic.txt
@@ -76,7 +76,7 @@ prints.
 | Folder | Contents |
 |---|---|
 | spice | opamp, rc_array, comparator and bias cells, and the replica and biquad levels above them |
-| layout | the drawing scripts of the op-amp and the RC array, and the primitives that both draw |
+| layout | the drawing scripts of the op-amp and the RC array, the primitives that both draw, and the merge of the extracted netlist's parallel fingers |
 | rtl | calibration engine and its design constants |
 | tb | engine testbench for Icarus |
 | flow | the engine's OpenROAD flow configuration, constraints, timing script and the script that runs them |

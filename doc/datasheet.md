@@ -119,7 +119,7 @@ there). CI runs the mismatch samples at tt only. The samples at ss_cold and ff_h
 |---|---|---|---|---|---|
 | Largest code-step error of the four banks, extracted array alone | 0.5 LSB | 0.013 LSB | 0.011 LSB | 0.016 LSB | bank |
 | Drawn array area | | 90,718 um2 | | | lvs |
-| Drawn op-amp area, one of three | | 23,220 um2 | | | lvs |
+| Drawn op-amp area, one of three | | 28,952 um2 | | | lvs |
 | Engine testbench and reset-test failures | 0 | 0 | | | logic |
 | Engine setup slack, slow corner, 5 % derate | 0 ns | 4.28 ns |  |  | flow |
 | Engine hold slack, fast corner, 5 % derate | 0 ns | 0.20 ns |  |  | flow |
@@ -139,18 +139,20 @@ library, 32 MHz, every net held and the clock running), and the power row's figu
 
 The op-amp bench drives the extracted cell alone as op-amp 2's integrator in place and as two unity-gain buffers
 started from vdd and from vss. Its configuration (signoff/opamp.toml) holds the locked row pm_cm. The figures come
-from `signoff run signoff/opamp.toml` on the extracted cell, which CI repeats.
+from `signoff sim signoff/opamp.toml opamp --samples 0` at each corner on the merged extracted netlist of the cell
+with its mirror families drawn from one unit finger, which CI's `signoff run` repeats; the wiring capacitance is the
+sum of the extracted netlist's wiring capacitors.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Common-mode phase margin, CMFB loop (locked row pm_cm) | 45 deg | 59.1 deg | 59.2 deg | 55.1 deg |
-| Differential phase margin in place | | 65.7 deg | 69.9 deg | 60.6 deg |
-| DC gain | | 73.9 dB | 73.6 dB | 73.4 dB |
-| Gain-bandwidth | | 81.4 MHz | 80.2 MHz | 84.1 MHz |
-| Supply current | | 0.779 mA | 0.774 mA | 0.781 mA |
+| Common-mode phase margin, CMFB loop (locked row pm_cm) | 45 deg | 58.6 deg | 58.8 deg | 54.4 deg |
+| Differential phase margin in place | | 64.4 deg | 68.4 deg | 59.5 deg |
+| DC gain | | 74.1 dB | 73.9 dB | 73.6 dB |
+| Gain-bandwidth | | 81.2 MHz | 80.1 MHz | 83.7 MHz |
+| Supply current | | 0.764 mA | 0.751 mA | 0.773 mA |
 | Input capacitance in place at 1 MHz | | 1.08 pF | 1.13 pF | 1.06 pF |
-| Input noise at 100 kHz | | 16.7 nV/rtHz | 15.4 nV/rtHz | 18.1 nV/rtHz |
-| Extracted wiring capacitance | | 1.88 pF | | |
+| Input noise at 100 kHz | | 16.4 nV/rtHz | 15.0 nV/rtHz | 17.9 nV/rtHz |
+| Extracted wiring capacitance | | 2.13 pF | | |
 
 ## Mismatch and crossings
 
@@ -271,7 +273,7 @@ array (`make spectra`, results/noise_spectrum.csv).
 
 ![Op-amp layout](opamp.png)
 
-The drawn op-amp, 151.2 um by 153.5 um, from the GDS that `make layout` writes (`make layout-png`). The MIM block is
+The drawn op-amp, 181.9 um by 159.1 um, from the GDS that `make layout` writes (`make layout-png`). The MIM block is
 at the top left, the resistor block at the top right, and the transistor rows lie below the strip of met4 rails.
 
 ![RC array layout](rc_array.png)
@@ -287,7 +289,7 @@ res_high_po and MIM units, vias and taps from one module (layout/primitives.py).
 configuration of kind analog (signoff/opamp.toml, signoff/rc_array.toml), with DRC in KLayout and Magic, netgen LVS,
 extraction and one row on the cell alone.
 
-The op-amp is one cell of 151.2 um by 153.5 um (0.0232 mm2), used three times. The MIM block holds the 23-unit
+The op-amp is one cell of 181.9 um by 159.1 um (0.0290 mm2), used three times. The MIM block holds the 23-unit
 Miller and 5-unit sense-bypass capacitors of both sides, interleaved in point-mirrored pairs inside a ring of vss
 dummies, and the res_high_po block beside it holds the nulling, sense and degeneration resistors with the sides
 interleaved between dummies. Both sit above a strip of met4 rails that carries every port label, and the
