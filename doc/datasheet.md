@@ -98,7 +98,8 @@ with every cell a schematic, recorded in results/schematic.txt before the op-amp
 carried estimated wire loads). The engine's constants and the third unit of each lead capacitor were set on the
 extracted array, so the schematic columns show the circuit away from its design point (Q and the ff_hot corner miss
 there). CI runs the mismatch samples at tt only. The samples at ss_cold and ff_hot come from `make mismatch`
-(results/mismatch.txt), on the extracted op-amp and array.
+(results/mismatch.txt), on the extracted op-amp and array before the op-amp's mirror redraw (Mismatch and
+crossings).
 
 | Figure | Limit | tt, extracted | ss_cold, extracted | ff_hot, extracted | tt, schematic | ss_cold, schematic | ff_hot, schematic | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -155,6 +156,10 @@ sum of the extracted netlist's wiring capacitors.
 | Extracted wiring capacitance | | 2.13 pF | | |
 
 ## Mismatch and crossings
+
+This section's records, the model's yield record and the spectra and response plots below were made on the op-amp's
+earlier layout, before its mirror families were redrawn from one unit finger (0.779 mA in the op-amp bench at tt
+then, 0.764 mA now), and have not been re-run on the present layout.
 
 `make mismatch` runs the cal bench with 10 fixed-seed mismatch samples at tt, ss_cold and ff_hot on the extracted
 op-amp and array, recorded with each sample's code and corner in results/mismatch.txt. Its tt samples are those of
