@@ -323,6 +323,20 @@ Merged netlist
    and the start-up error at tt (-0.84257 against -0.84255 mV). A run took 7.1 s merged against 31.7 s on the
    fingers at tt and 6.9 against 30.0 s at ss_cold, and its largest process held 121 MB against 818 MB.
 
+   The cal bench at tt (``signoff sim signoff/biquad.toml cal --corner tt --samples 0 -j1``, the finger-by-finger
+   run from a copy of biquad.toml with build/fingers in the cells' ``netlist`` keys), both runs side by side beside
+   four other runs: count 126, trip time 123.628 cycles, code 14, latch at 4.89364 us, 2.80365 mW and a corner of
+   -0.1649 % on both; the replica's start against the clock edge 0.08174 against 0.08184 cycle. The merged run took
+   3 min 13 s and held 259 MB, the finger-by-finger run 17 min 51 s and 987 MB.
+
+   The op-amp's offset over 120 fixed seeds at tt (a copy of opamp.toml with a row on ``opamp.offset_mv`` at
+   samples = 120, ``signoff sim ... opamp --corner tt``) had a sigma of 0.514 mV merged and 0.529 mV on the fingers,
+   each with a standard error of 0.034 mV (sigma over the root of 2(n - 1)), so they lie 0.3 standard errors of
+   their difference apart; the means were 0.076 and 0.002 mV. The draws are not the same on the two netlists: the
+   merged device draws once with the kit's mismatch divided by the root of mult, each finger draws on its own, so
+   only the spreads can be compared. The 120 runs took 6 min 18 s merged at -j2 and 23 min 44 s on the fingers at
+   -j3, each beside other runs.
+
 Filter on the extracted op-amp
    With the op-amp drawn, the q and stb benches (``signoff sim signoff/biquad.toml q stb`` at tt, ss_cold and
    ff_hot) gave Q from -1.71 % (ss_cold, code 0) to +0.56 % (ff_hot, code 0), against -1.85 to +0.38 % with the
