@@ -297,6 +297,17 @@ Mirrors from one unit finger
    schematic's from 0.823 mA, since the 28 sinks of 4 um carry less than the old 22 of 5 um did against a 4 um
    diode.
 
+   The op-amp's offset at tt was first given as a sigma of 0.58 mV on the extracted cell against 0.21 mV on the
+   schematic, each over 10 seeds. Over 120 fixed seeds (a copy of opamp.toml with a row on ``opamp.offset_mv`` at
+   samples = 120) the schematic written finger for finger gives 0.451 mV and the merged extracted cell 0.514 mV,
+   with standard errors of 0.029 and 0.033 mV (sigma over the root of 2(n - 1)); the finger-by-finger netlist gives
+   0.529 mV (Merged netlist). The old schematic, one wide device each, gave 0.405 mV over 30 seeds and 0.207 mV over
+   its first 10, the figure of the first record: 0.21 mV was a low draw of 10 seeds, whose standard error is about
+   a quarter of the sigma. What remains between schematic and extracted cell, 0.063 mV, is 1.4 standard errors of
+   the difference; both draw each mirror once with the kit's mismatch divided by the root of the finger count, and
+   the draws are not paired (the two netlists list their devices differently), so this count of seeds does not
+   separate a cause from the sampling.
+
 Merged netlist
    Magic writes one transistor a finger, so the extracted op-amp held 329 fingers where the schematic holds 36
    devices, and every filter bench on it ran about four times as long as on the schematic. layout/merge.py reads
@@ -331,7 +342,7 @@ Merged netlist
 
    The op-amp's offset over 120 fixed seeds at tt (a copy of opamp.toml with a row on ``opamp.offset_mv`` at
    samples = 120, ``signoff sim ... opamp --corner tt``) had a sigma of 0.514 mV merged and 0.529 mV on the fingers,
-   each with a standard error of 0.034 mV (sigma over the root of 2(n - 1)), so they lie 0.3 standard errors of
+   with standard errors of 0.033 and 0.034 mV (sigma over the root of 2(n - 1)), so they lie 0.3 standard errors of
    their difference apart; the means were 0.076 and 0.002 mV. The draws are not the same on the two netlists: the
    merged device draws once with the kit's mismatch divided by the root of mult, each finger draws on its own, so
    only the spreads can be compared. The 120 runs took 6 min 18 s merged at -j2 and 23 min 44 s on the fingers at
