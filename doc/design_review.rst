@@ -216,7 +216,7 @@ drawn op-amp and RC array, and a covering run on them is marked (extracted op-am
      - Every mirror family is drawn from one unit finger, its ratio set by the finger count, and the schematic is
        written finger for finger (w one finger, m and mult the count, never nf).
      - The op-amp bench on the schematic and on the extracted cell at tt, ss_cold and ff_hot and the offset's sigma
-       over 30 seeds at tt, recorded in the design notes (Mirrors from one unit finger). ``tests/test_layout.py``
+       over 120 seeds at tt, recorded in the design notes (Mirrors from one unit finger). ``tests/test_layout.py``
        checks that the pb, nb, ns and cmp mirror families each have one finger width and length, in the extracted
        netlist and in the schematic.
    * - 26

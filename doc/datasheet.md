@@ -249,8 +249,9 @@ model section.
 
 The largest spreads among the inputs are the comparator's trip offset (0.74 to 0.99 mV sigma at its inputs, twice
 that on the ramp), the op-amp's offset (0.58 mV sigma on the extracted op-amp, against 0.21 mV on the schematic
-op-amp in the earlier record; each finger of the extracted cell draws its own mismatch, and the cause of the wider
-spread has not been examined) and the threshold ladder's trip amplitude (0.14 % sigma). The unit resistor spreads by 0.07 % and the unit
+op-amp in the earlier record, each over 10 seeds; over 120 seeds of the op-amp bench at tt on the present layout the
+sigma is 0.514 mV on the merged extracted cell and 0.451 mV on the schematic, 1.4 standard errors apart, and the 0.21
+mV was a low draw of 10 seeds, as the design notes give under Mirrors from one unit finger) and the threshold ladder's trip amplitude (0.14 % sigma). The unit resistor spreads by 0.07 % and the unit
 capacitor by 0.007 % over the samples, because each filter resistor and capacitor averages many units.
 
 ## Plots
