@@ -63,9 +63,9 @@ These need the machine's EDA tools on the PATH: ngspice with XSPICE d_cosim, Ica
 OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, Netgen, KLayout, and `signoff`, the project's sign-off command. The
 sky130A kit is read from `$PDK_ROOT`. Python 3.11 runs the model, the analysis scripts, the layout script and the
 tests, and every target above first installs the pinned numpy, scipy, matplotlib, pytest and klayout of
-requirements.txt from PyPI. `make cal` takes about 22 minutes on the extracted op-amp and array with the machine's eight
-cores busy (`signoff sim` of the cal bench at tt beside two other corners and five other runs), most of it in the
-supply-ramp transient, where the op-amps' drawn fingers triple the filter's transistor count.
+requirements.txt from PyPI. `make cal` took 180 s on a fresh clone of commit 3cdea1a with an empty HOME on the idle
+machine, the package install and the build of the engine and both drawn cells included. The cal bench simulates the drawn op-amp and array from their merged extracted netlists, one device for
+each set of parallel fingers (the design notes give the merge and its checks).
 
 `signoff` judges every row of the specification at every corner, and its last line is the verdict. Only a last line
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI
