@@ -297,6 +297,18 @@ Mirrors from one unit finger
    schematic's from 0.823 mA, since the 28 sinks of 4 um carry less than the old 22 of 5 um did against a 4 um
    diode.
 
+   The filter's figures in CI (the clean-clone run on commit 83d7f19 against the one on commit 3fc35c3, both on the
+   extracted op-amp and array) moved with the redraw. The start-up row, the output common mode's largest distance
+   from vcm after a start with every output at vss, went from 12.2, 16.3 and 9.2 mV at tt, ss_cold and ff_hot to
+   0.84, 2.91 and 0.92 mV: it is the op-amp's settled output common mode, which the mirrors' wrong ratios had put
+   13 mV below vcm at ss_cold (0.787 V in the op-amp bench, now 0.798 V). The analog power at tt went from 2.86 to
+   2.80 mW with the op-amps' lower current. The larger cell's wiring (2.13 against 1.88 pF) and the lower current
+   lowered the in-place margins: the worst differential margin from 69.8, 75.8 and 59.4 to 68.1, 73.2 and 58.1
+   degrees, the common-mode one from 60.1, 60.2 and 56.4 to 59.6, 60.5 and 55.7 degrees, and Q moved with the
+   loop bandwidth by up to 0.06 % (ss_cold, code 0: -1.71 to -1.77 %). The calibrated corner at ss_cold went from
+   +0.44 to +0.41 %, the noise by at most 0.4 uVrms, THD by at most 0.5 dB and the model's error by at most
+   0.03 %; tt's corner, count and code did not move.
+
    The op-amp's offset at tt was first given as a sigma of 0.58 mV on the extracted cell against 0.21 mV on the
    schematic, each over 10 seeds. Over 120 fixed seeds (a copy of opamp.toml with a row on ``opamp.offset_mv`` at
    samples = 120) the schematic written finger for finger gives 0.451 mV and the merged extracted cell 0.514 mV,
@@ -347,6 +359,10 @@ Merged netlist
    merged device draws once with the kit's mismatch divided by the root of mult, each finger draws on its own, so
    only the spreads can be compared. The 120 runs took 6 min 18 s merged at -j2 and 23 min 44 s on the fingers at
    -j3, each beside other runs.
+
+   With every bench on the merged netlists, ``make cal`` took 180 s on a fresh clone of commit 3cdea1a on the idle
+   machine (package install and build included), and the whole of CI 1125 s on a clean clone of commit 83d7f19
+   (biquad.toml's rows 873 s of it), against 4752 s for CI on commit 3fc35c3 on the finger-by-finger op-amp.
 
 Filter on the extracted op-amp
    With the op-amp drawn, the q and stb benches (``signoff sim signoff/biquad.toml q stb`` at tt, ss_cold and

@@ -35,14 +35,14 @@ CI's `signoff run` unless the source says otherwise.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Corner error after calibration | within ±4 % | -0.16 % | +0.44 % | +0.90 % | cal bench, CI |
-| Q from 0.707, codes 0, 16 and 31 (project's own row) | within ±2 % | -0.78 to -0.66 % | -1.71 to -1.19 % | +0.02 to +0.56 % | q bench, CI |
-| Phase margin, differential and common mode, worst op-amp in place | 55 and 45 deg | 69.8, 60.1 deg | 75.8, 60.2 deg | 59.4, 56.4 deg | stb bench, CI |
-| Output noise, 1 kHz to 1 MHz, worst of codes 0, 16, 31 | 200 uVrms | 98.9 uVrms | 89.0 uVrms | 104.8 uVrms | noise bench, CI |
-| THD, 0.8 Vpp differential, 100 kHz | -55 dBc | -117.2 dBc | -116.6 dBc | -117.2 dBc | thd bench, CI |
-| Power after calibration: analog + engine | 4.5 mW (analog) | 2.86 + 0.030 = 2.89 mW | | | cal bench and flow bench, CI |
-| Model corner against transistor AC, worst of 32 codes | 2 % | 0.34 % | 0.20 % | 0.52 % | model bench, CI |
-| Share of 1,000 model draws within ±4 % after calibration | | 100 % | 100 % | 100 % | `make yield`, model on the extracted op-amp and array |
+| Corner error after calibration | within ±4 % | -0.16 % | +0.41 % | +0.90 % | cal bench, CI |
+| Q from 0.707, codes 0, 16 and 31 (project's own row) | within ±2 % | -0.82 to -0.68 % | -1.77 to -1.24 % | +0.00 to +0.53 % | q bench, CI |
+| Phase margin, differential and common mode, worst op-amp in place | 55 and 45 deg | 68.1, 59.6 deg | 73.2, 60.5 deg | 58.1, 55.7 deg | stb bench, CI |
+| Output noise, 1 kHz to 1 MHz, worst of codes 0, 16, 31 | 200 uVrms | 98.6 uVrms | 88.6 uVrms | 104.5 uVrms | noise bench, CI |
+| THD, 0.8 Vpp differential, 100 kHz | -55 dBc | -117.6 dBc | -116.9 dBc | -117.7 dBc | thd bench, CI |
+| Power after calibration: analog + engine | 4.5 mW (analog) | 2.80 + 0.030 = 2.83 mW | | | cal bench and flow bench, CI |
+| Model corner against transistor AC, worst of 32 codes | 2 % | 0.32 % | 0.17 % | 0.51 % | model bench, CI |
+| Share of 1,000 model draws within ±4 % after calibration | | 100 % | 100 % | 100 % | `make yield`, model on the extracted op-amp and array, the op-amp's earlier layout |
 
 ## Use
 
@@ -91,9 +91,8 @@ prints.
 
 `.ci/run` installs make if it is missing, checks for the machine's tools and OpenROAD-flow-scripts, and runs
 `make test`, which builds the engine and both drawn cells from source, and prints its wall time at the end. A whole
-run on a clean clone of commit 3fc35c3, with an empty HOME, took 4752 s on 8 cores and ended in SIGNOFF PASS for
-biquad.toml, opamp.toml and rc_array.toml, with the items of signoff/pending open; its first 20 minutes shared the
-machine with the last four cal runs of `make mismatch`. The longest parts are the 13 whole-circuit cal transients on
-the extracted op-amp and array, 20 to 26 minutes each with ngspice's KLU solver, run eight at a time, and the nine
-thd transients. The later commits change the records, the docs and one line of signoff/pending that names no check
-(the mismatch record, now re-run).
+run on a clean clone of commit 83d7f19, with an empty HOME and no other environment than PATH, PDK_ROOT and
+FLOW_HOME, took 1125 s on the idle machine's 8 cores and ended in SIGNOFF PASS for biquad.toml, opamp.toml and
+rc_array.toml, with the items of signoff/pending open. biquad.toml's rows took 873 s of it and its four planted faults
+166 s; every bench simulates the merged netlists of the drawn op-amp and array. The same run on commit 3fc35c3,
+before the merge, took 4752 s, its first 20 minutes beside other runs. The later commits change the README, the datasheet and the design notes only.

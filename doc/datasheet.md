@@ -74,7 +74,7 @@ decision through its synchroniser. It forms e = 100 (N_nom - N0) / (N - N0) - 10
 code = round(C_mid (100 + e) / 100) - 36, clamped to 0 to 31. Counts below 64 or above 250, a comparator already
 high at the end of the settle time, and no decision within 255 cycles set err and keep code 16. The constants were
 set once from the cal bench at tt on the extracted array: N_nom - N0 = 123.61 cycles, N0 = 2.56 cycles and
-C_mid = 49.88 units. With the op-amp drawn as well, the same bench at tt counts 126 (123.70 cycles to the trip) and
+C_mid = 49.88 units. With the op-amp drawn as well, the same bench at tt counts 126 (123.63 cycles to the trip, CI's run) and
 latches code 14 at -0.16 %, so the constants were kept.
 
 | Register constant | Value | Meaning |
@@ -103,18 +103,18 @@ crossings).
 
 | Figure | Limit | tt, extracted | ss_cold, extracted | ff_hot, extracted | tt, schematic | ss_cold, schematic | ff_hot, schematic | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Corner error after calibration | within ±4 % | -0.16 % | +0.44 % | +0.90 % | +1.52 % | +0.04 % | +2.33 % | cal |
-| Corner error after calibration, 10 fixed-seed mismatch samples | within ±4 % | -0.43 to +0.30 % | -2.04 to +0.91 % | +0.63 to +1.36 % | +1.23 to +2.08 % | -0.25 to +0.60 % | +2.03 to +4.49 % | cal |
-| Corner error before trim (code 16) | reported | -4.06 % | -24.36 % | +25.88 % | -4.21 % | -24.45 % | +25.55 % | cal |
+| Corner error after calibration | within ±4 % | -0.16 % | +0.41 % | +0.90 % | +1.52 % | +0.04 % | +2.33 % | cal |
+| Corner error after calibration, 10 fixed-seed mismatch samples | within ±4 % | -0.43 to -0.02 % | -2.04 to +0.91 % | +0.63 to +1.36 % | +1.23 to +2.08 % | -0.25 to +0.60 % | +2.03 to +4.49 % | cal |
+| Corner error before trim (code 16) | reported | -4.06 % | -24.40 % | +25.88 % | -4.21 % | -24.45 % | +25.55 % | cal |
 | Code latched after reset release | 10 us | 4.89 us | 5.92 us | 3.99 us | 4.96 us | 5.99 us | 4.05 us | cal |
-| Power after calibration | 4.5 mW at tt | 2.86 mW analog, 0.030 mW engine, 2.89 mW in all |  |  | 3.01 mW | 2.97 mW | 3.07 mW | cal |
-| THD, 0.8 Vpp differential, 100 kHz, worst of codes 0, 16, 31 | -55 dBc | -117.2 dBc | -116.6 dBc | -117.2 dBc | -117.7 dBc | -116.8 dBc | -117.7 dBc | thd |
-| Output noise, 1 kHz to 1 MHz, worst of codes 0, 16, 31 | 200 uVrms | 98.9 uVrms | 89.0 uVrms | 104.8 uVrms | 98.2 uVrms | 88.2 uVrms | 104.1 uVrms | noise |
-| Phase margin, differential, worst op-amp at codes 0 and 31 | 55 deg | 69.8 deg | 75.8 deg | 59.4 deg | 80.3 deg | 90.0 deg | 72.5 deg | stb |
-| Phase margin, common mode, worst op-amp at codes 0 and 31 | 45 deg | 60.1 deg | 60.2 deg | 56.4 deg | 60.5 deg | 61.5 deg | 56.6 deg | stb |
-| Q from 0.707, over codes 0, 16 and 31 (project's own row) | within ±2 % | -0.78 to -0.66 % | -1.71 to -1.19 % | +0.02 to +0.56 % | -2.07 to -1.34 % | -2.80 to -1.77 % | -1.03 to -0.81 % | q |
-| Output common mode from vcm after a start with every op-amp output at vss (project's own row) | 50 mV | 12.2 mV | 16.3 mV | 9.2 mV | 1.4 mV | 2.8 mV | 0.1 mV | cal |
-| Model corner against transistor AC, worst of 32 codes | 2 % | 0.34 % | 0.20 % | 0.52 % | | | | model |
+| Power after calibration | 4.5 mW at tt | 2.80 mW analog, 0.030 mW engine, 2.83 mW in all |  |  | 3.01 mW | 2.97 mW | 3.07 mW | cal |
+| THD, 0.8 Vpp differential, 100 kHz, worst of codes 0, 16, 31 | -55 dBc | -117.6 dBc | -116.9 dBc | -117.7 dBc | -117.7 dBc | -116.8 dBc | -117.7 dBc | thd |
+| Output noise, 1 kHz to 1 MHz, worst of codes 0, 16, 31 | 200 uVrms | 98.6 uVrms | 88.6 uVrms | 104.5 uVrms | 98.2 uVrms | 88.2 uVrms | 104.1 uVrms | noise |
+| Phase margin, differential, worst op-amp at codes 0 and 31 | 55 deg | 68.1 deg | 73.2 deg | 58.1 deg | 80.3 deg | 90.0 deg | 72.5 deg | stb |
+| Phase margin, common mode, worst op-amp at codes 0 and 31 | 45 deg | 59.6 deg | 60.5 deg | 55.7 deg | 60.5 deg | 61.5 deg | 56.6 deg | stb |
+| Q from 0.707, over codes 0, 16 and 31 (project's own row) | within ±2 % | -0.82 to -0.68 % | -1.77 to -1.24 % | +0.00 to +0.53 % | -2.07 to -1.34 % | -2.80 to -1.77 % | -1.03 to -0.81 % | q |
+| Output common mode from vcm after a start with every op-amp output at vss (project's own row) | 50 mV | 0.84 mV | 2.91 mV | 0.92 mV | 1.4 mV | 2.8 mV | 0.1 mV | cal |
+| Model corner against transistor AC, worst of 32 codes | 2 % | 0.32 % | 0.17 % | 0.51 % | | | | model |
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
