@@ -307,7 +307,7 @@ Mirrors from one unit finger
    degrees, the common-mode one from 60.1, 60.2 and 56.4 to 59.6, 60.5 and 55.7 degrees, and Q moved with the
    loop bandwidth by up to 0.06 % (ss_cold, code 0: -1.71 to -1.77 %). The calibrated corner at ss_cold went from
    +0.44 to +0.41 %, the noise by at most 0.4 uVrms, THD by at most 0.5 dB and the model's error by at most
-   0.03 %; tt's corner, count and code did not move.
+   0.03 %; at tt the count and code did not move, and the corner only in its third decimal (-0.158 to -0.165 %).
 
    The op-amp's offset at tt was first given as a sigma of 0.58 mV on the extracted cell against 0.21 mV on the
    schematic, each over 10 seeds. Over 120 fixed seeds (a copy of opamp.toml with a row on ``opamp.offset_mv`` at
