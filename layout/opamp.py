@@ -1,9 +1,7 @@
-import math
-
 import klayout.db as db
 
-from primitives import (FINGER_MAX, RAIL_PITCH, RAIL_TOP, RES_GAP, WIDTH, box, cover, draw_rails, fingers, head,
-                        main, mim_array, mos, pack, res_length, resistor, tap_strip, via)
+from primitives import (RAIL_PITCH, RAIL_TOP, RES_GAP, WIDTH, box, cover, draw_rails, fingers, head, main, mim_array,
+                        mos, pack, res_length, resistor, split, tap_strip, via)
 
 ISLAND_GAP = 1.0
 BOTTOM_TAP = -1.1
@@ -38,10 +36,9 @@ def row(ly, name, kind, islands, well=False):
     for island in islands:
         if island[0] == "mos":
             _, w, l, drain, gate, source, *finger = island
-            finger = finger[0] if finger else w / math.ceil(w / FINGER_MAX - 1e-9)
-            width, pins = mos(cell, kind, x, 0.0, w, l, finger)
+            width, pins = mos(cell, kind, x, 0.0, w, l, *finger)
             drops += [(gate, *pins["gate"]), (source, *pins["source"]), (drain, *pins["drain"])]
-            tallest = max(tallest, finger)
+            tallest = max(tallest, split(w, *finger)[1])
             x += width + 1.7
         else:
             _, wf, l, gates, nets = island

@@ -199,14 +199,20 @@ def pitch(l):
     return snap(l + 0.28)
 
 
-def mos(cell, kind, x0, yd, w, l=0.15, finger=None):
-    """One transistor with its fingers upright and its gates strapped below, diffusion from (x0, yd); returns its
-    width and the x of its gate, source and drain drops with the y where each starts. Without a finger width, w is
-    split into the fewest equal fingers of at most FINGER_MAX."""
-    step = pitch(l)
+def split(w, finger=None):
+    """(count, width) of a transistor's fingers: w in fingers of the given width, or without one in the fewest
+    equal fingers of at most FINGER_MAX."""
     nf = round(w / finger) if finger else math.ceil(w / FINGER_MAX - 1e-9)
     assert not finger or abs(nf * finger - w) < 1e-6, (w, finger)
-    wf = w / nf
+    return nf, w / nf
+
+
+def mos(cell, kind, x0, yd, w, l=0.15, finger=None):
+    """One transistor with its fingers upright and its gates strapped below, diffusion from (x0, yd), its fingers
+    as split() gives them; returns its width and the x of its gate, source and drain drops with the y where each
+    starts."""
+    step = pitch(l)
+    nf, wf = split(w, finger)
     width = nf * step + 0.29
     top = yd + wf
     box(cell, "diff", x0, yd, x0 + width, top)

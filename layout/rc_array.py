@@ -1,9 +1,7 @@
-import math
-
 import klayout.db as db
 
-from primitives import (FINGER_MAX, HEAD, LENGTH, RAIL_PITCH, RAIL_TOP, RES_GAP, WIDTH, box, cover, draw_rails, head,
-                        label, main, mim_array, mos, pack, resistor, tap_strip, via)
+from primitives import (HEAD, LENGTH, RAIL_PITCH, RAIL_TOP, RES_GAP, WIDTH, box, cover, draw_rails, head, label, main,
+                        mim_array, mos, pack, resistor, split, tap_strip, via)
 
 # one res_high_po unit, as primitives draws it
 RES_PITCH_X, RES_PITCH_Y = WIDTH + RES_GAP, LENGTH + RES_GAP
@@ -372,7 +370,7 @@ def draw_switches(ly):
             width, pins = mos(cell, kind, x, 0.0, w)
             for net, pin in ((gate, "gate"), (source, "source"), (drain, "drain")):
                 drops.append((net, *pins[pin]))
-            tallest = max(tallest, w / math.ceil(w / FINGER_MAX - 1e-9))
+            tallest = max(tallest, split(w)[1])
             x += width + 1.7
         ytap = tallest + 0.9
         drops.append((tie, start, tap_strip(cell, "p" if group is nmos else "n", start - 0.2, x - 1.0, ytap)))
