@@ -362,7 +362,7 @@ Merged netlist
 
    With every bench on the merged netlists, ``make cal`` took 180 s on a fresh clone of commit 3cdea1a on the idle
    machine (package install and build included), and the whole of CI 1125 s on a clean clone of commit 83d7f19
-   (biquad.toml's rows 873 s of it), against 4752 s for CI on commit 3fc35c3 on the finger-by-finger op-amp.
+   (biquad.toml's rows 873 s of it) and 1138 s on one of commit 7ce1f3d, against 4752 s for CI on commit 3fc35c3 on the finger-by-finger op-amp.
 
 Filter on the extracted op-amp
    With the op-amp drawn, the q and stb benches (``signoff sim signoff/biquad.toml q stb`` at tt, ss_cold and

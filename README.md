@@ -91,8 +91,8 @@ prints.
 
 `.ci/run` installs make if it is missing, checks for the machine's tools and OpenROAD-flow-scripts, and runs
 `make test`, which builds the engine and both drawn cells from source, and prints its wall time at the end. A whole
-run on a clean clone of commit 83d7f19, with an empty HOME and no other environment than PATH, PDK_ROOT and
-FLOW_HOME, took 1125 s on the idle machine's 8 cores and ended in SIGNOFF PASS for biquad.toml, opamp.toml and
-rc_array.toml, with the items of signoff/pending open. biquad.toml's rows took 873 s of it and its four planted faults
+run on a clean clone of commit 7ce1f3d, with an empty HOME and no other environment than PATH, PDK_ROOT and
+FLOW_HOME, took 1138 s on the idle machine's 8 cores and ended in SIGNOFF PASS for biquad.toml, opamp.toml and
+rc_array.toml, with the items of signoff/pending open. biquad.toml's rows took 876 s of it and its four planted faults
 166 s; every bench simulates the merged netlists of the drawn op-amp and array. The same run on commit 3fc35c3,
 before the merge, took 4752 s, its first 20 minutes beside other runs. The later commits change the README, the datasheet and the design notes only.
