@@ -57,7 +57,7 @@ ibias ──► bias mirrors ──► op-amps 1, 2, 3
 |---|---|
 | Supply | 1.7 to 1.9 V |
 | Temperature | -40 to 85 C |
-| Reset | rst_n held low until vdd and vref are within range; the count starts 16 clock cycles after its release |
+| Reset | rst_n held low until vdd and vref are within range; the count starts 16 clock cycles after its release; release again after the die temperature has changed |
 | vref | 1.20 V, able to source 44 uA |
 | ibias | 10 uA |
 | Clock | 32 MHz |
@@ -88,6 +88,11 @@ latches code 14 at -0.16 %, so the constants were kept.
 The engine's flops run on a gated clock. A latch passes !done while clk is low, and an AND with clk gates the
 flops, so once done is high only the latch and the clock root toggle. The reset that clears done opens the gate
 again before the next rising edge.
+
+The code is measured once and then held, so the corner follows the res_high_po resistors' temperature coefficient
+from then on. The ±4 % figures of this datasheet hold at the die temperature at which the filter was calibrated; a
+move of temperature across the whole -40 to 85 C range after calibration takes the corner outside ±4 %. A new reset
+recalibrates at the present temperature.
 
 ## Electrical characteristics
 
